@@ -1,0 +1,35 @@
+* coupling bench, RF voltage at the top of Lload1 from stage 2's load current
+
+.include spice/invar_dband.sp
+
+* supply through 1 nH and 0.5 ohm of wiring
+vsupply supply 0 dc {vdd}
+lwire supply wire 1n
+rwire wire vcc 0.5
+
+* reference currents and range pin
+iref1 iref1 0 50u
+rcomp1 iref1 0 10meg
+iref2 iref2 0 50u
+rcomp2 iref2 0 10meg
+vrange rangedrv 0 dc {hg*vdd}
+rrange rangedrv range 100
+
+* 50 ohm terminations
+rin rfin 0 50
+rout rfout 0 50
+
+xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
+
+* stage 2's load current, injected at the top of Lload2
+iload 0 xdut.top2 dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 140g 140g
+let top_coupling_pct = 100 * mag(v(xdut.top1)) / mag(v(xdut.top2))
+let top2_ohm = mag(v(xdut.top2))
+print top_coupling_pct top2_ohm
+.endc
+
+.end

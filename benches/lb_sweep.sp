@@ -1,0 +1,65 @@
+* lb_sweep bench, one stage against its base inductance
+
+.include spice/cascode_core.sp
+.include spice/bias_dac.sp
+.include spice/lumped_l.sp
+.include spice/lumped_line.sp
+
+* stage 2's Lb and load stub
+* Both must equal stage 2's in spice/invar_dband.sp, and tools/lb_sweep.tcl
+* stops when either differs. Lb is held at 0.01 pH or more, because a
+* zero-valued inductor ladder makes the operating point singular.
+.param lb_nominal = 2.9p
+.param load_length = 212
+.param lb_factor = 1
+.param lb = {max(lb_nominal*lb_factor*lb_scale, 0.01p)}
+.csparam lb_swept = {lb}
+.csparam lb_chosen = {lb_nominal}
+.csparam load_um = {load_length}
+
+* supply through 1 nH and 0.5 ohm of wiring, 100 ns ramp
+vsupply supply 0 dc {vdd} pwl(0 0 100n {vdd})
+lwire supply wire 1n
+rwire wire vcc 0.5
+
+* reference current sunk by the chip, with its compliance
+iref iref 0 50u
+rcomp iref 0 10meg
+
+* range pin from a CMOS driver
+vrange rangedrv 0 dc {hg*vdd} pwl(0 0 100n {hg*vdd})
+rrange rangedrv range 100
+
+* stage 2 with its own bias, Lb and load stub
+xdac iref range ibias vcc 0 bias_dac
+xcore base collector bcb cbt top vcc ibias 0 cascode_core
+xlb bcb cbt lumped_l l={lb} q=20
+xload collector top 0 lumped_line len={load_length} z0=50 q=30
+
+* 50 ohm ports through DC blocks
+* The blocks are ideal and large (0.16 mohm at 1 GHz), so the ports see the
+* stage alone, and the CE base takes its DC from the core's own R_B.
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+cblock1 port1 base 1u
+vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
+cblock2 port2 collector 1u
+
+* sweep Lb, one Touchstone file per value
+* lb_values.txt lists each file's index, factor, Lb and nominal Lb in henry
+* and the stub length in um for the post script.
+.control
+set num_threads=1
+let index = 0
+echo "! index factor lb_henry nominal_henry load_um" > lb_values.txt
+foreach factor 0 0.4 0.6 0.8 1.0 1.2 1.4 1.6 2.0 2.5 3.0
+  alterparam lb_factor = $factor
+  reset
+  sp lin 300 1g 300g
+  let Rbase=50
+  wrs2p lb_{$&index}.s2p
+  echo "$&index $factor $&lb_swept $&lb_chosen $&load_um" >> lb_values.txt
+  let index = index + 1
+end
+.endc
+
+.end
