@@ -10,7 +10,7 @@
 * stops when either differs. Lb is held at 0.01 pH or more, because a
 * zero-valued inductor ladder makes the operating point singular.
 .param lb_nominal = 2.9p
-.param load_length = 212
+.param load_length = 218
 .param lb_factor = 1
 .param lb = {max(lb_nominal*lb_factor*lb_scale, 0.01p)}
 .csparam lb_swept = {lb}

@@ -75,18 +75,22 @@ First review
        m share one draw.
      - serious
      - Every npn13G2 is its own instance.
-     - Row s21_sigma (40 samples). It is missed on the schematic and listed in
-       ``signoff/pending``.
+     - Row s21_sigma (40 samples), met on the schematic with a small margin
+       after the interstage was centred (note ``s21_sigma_interstage_slope``).
    * - 9
      - A CB-base divider of 0.80 leaves the CE at or below 0.4 V.
      - minor
-     - Divider at 0.86 of VCC.
-     - Power bench prints vce_ce1 and vce_ce2 at every corner.
+     - Divider at 0.93 of VCC, which the first cut chose over 0.86 for
+       slow_hot's noise figure; the CE sits near 0.9 V and the CB keeps about
+       0.9 V at fast_hot.
+     - Power bench prints vce_ce1, vce_cb1, vce_ce2 and vce_cb2 at every
+       corner.
    * - 10
      - The worst-corner noise budget was optimistic.
      - minor
      - Input L-section absorbs the pad; the noise bench prints each stage's
-       share.
+       share. The first cut also lowered Cpar's estimate from the kit's wire
+       coefficients and raised the CB-base divider (note ``noise_slow_hot``).
      - Row nf_hg at every corner.
    * - 11
      - The reference's self-heating differs from the CE's.

@@ -30,8 +30,11 @@ xcb3 out bcb m gnd npn13G2 Nx=1
 xcb4 out bcb m gnd npn13G2 Nx=1
 
 * estimated wire load between CE collectors and CB emitters
-* 3 fF a unit of Cpar
-cpar m gnd 12f
+* 1.5 fF a unit: a 3 um Metal1 collector bar and a 6 um Metal2 strap to the CB
+* emitter stacked above it, at the kit's Metal1 and Metal2 area and fringe
+* coefficients, with a third more for neighbours; the drawn core must stay
+* under it, because stage 1's noise figure rises 0.06 dB a femtofarad
+cpar m gnd 6f
 
 * base capacitor C_B, four plates in parallel
 * parallel plates keep C_B's own feed near 2 pH, which adds to Lb
@@ -40,9 +43,11 @@ xcbp2 cbt gnd gnd cap_rfcmim w=10u l=10u wfeed=8u
 xcbp3 cbt gnd gnd cap_rfcmim w=10u l=10u wfeed=8u
 xcbp4 cbt gnd gnd cap_rfcmim w=10u l=10u wfeed=8u
 
-* CB-base divider, 0.86 of VCC at 0.1 mA
-xrdt vcc cbt gnd rhigh w=0.5u l=0.77u
-xrdb cbt gnd gnd rhigh w=0.5u l=5.2u
+* CB-base divider, 0.93 of VCC at 55 uA
+* 0.93 rather than 0.86 gives the CE 0.15 V more, which cut slow_hot's noise
+* figure by 0.3 dB, and still leaves the CB 0.9 V at fast_hot
+xrdt vcc cbt gnd rhigh w=0.5u l=0.7u
+xrdb cbt gnd gnd rhigh w=0.5u l=10.4u
 
 * bias feed R_B, 2 kohm
 xrb ibias in gnd rppd w=0.5u l=3.7u

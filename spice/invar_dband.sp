@@ -18,15 +18,15 @@ xcore1 b1 c1 bcb1 cbt1 top1 vcc ib1 gnd cascode_core
 xlb1 bcb1 cbt1 lumped_l l={2.9p*lb_scale} q=20
 
 * load stub, shunt arm of the interstage L-section
-* 123 um at 50 ohm, about 41 pH, resonates stage 1's output with the section
-xload1 c1 top1 gnd lumped_line len=123 z0=50 q=30
+* 128 um at 50 ohm, about 43 pH, resonates stage 1's output with the section
+xload1 c1 top1 gnd lumped_line len=128 z0=50 q=30
 
 * coupling capacitor, series arm of the interstage L-section
 * A cap_rfcmim is at least 7 um square (74 fF, 8 pH), far above the 14 fF that
 * lifts stage 2's 18 ohm input to stage 1's load line, so Cc is a small cap_cmim
 * with its feed inductance added as an estimated wire load (6 pH, from the
 * cap_rfcmim feed formula at 3 um).
-xcc c1 ccf cap_cmim w=3u l=3u
+xcc c1 ccf cap_cmim w=3.1u l=3.1u
 xccfeed ccf b2 lumped_l l=6p q=30
 
 * stage 2 and its bias
@@ -34,8 +34,8 @@ xdac2 iref2 range ib2 vcc gnd bias_dac
 xcore2 b2 c2 bcb2 cbt2 top2 vcc ib2 gnd cascode_core
 xlb2 bcb2 cbt2 lumped_l l={2.9p*lb_scale} q=20
 
-* load stub, 212 um, shunt arm of the output L-section
-xload2 c2 top2 gnd lumped_line len=212 z0=50 q=30
+* load stub, 218 um, shunt arm of the output L-section
+xload2 c2 top2 gnd lumped_line len=218 z0=50 q=30
 
 * output network
 xout c2 rfout gnd match_out

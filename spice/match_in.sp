@@ -5,14 +5,14 @@
 * pad
 xpad rfin gnd cparasitic c=12f
 
-* shunt stub to ground, 88 um
+* shunt stub to ground, 87 um
 * shunt arm of the L-section from stage 1's 18 - j25 ohm to 50 ohm; it absorbs
 * the pad and holds RFIN at DC ground
-xstub rfin gnd gnd lumped_line len=88 z0=50 q=30
+xstub rfin gnd gnd lumped_line len=87 z0=50 q=30
 
-* DC block, smallest cap_rfcmim
-* 74 fF with its 8 pH feed reads close to a short at 140 GHz
-xblock rfin mid gnd cap_rfcmim w=7u l=7u wfeed=4u
+* DC block, near the smallest cap_rfcmim
+* 82 fF with its 8 pH feed reads close to a short at 140 GHz
+xblock rfin mid gnd cap_rfcmim w=7.4u l=7.4u wfeed=4u
 
 * series line to the first base, 15 um of wiring
 xline mid b1 gnd lumped_line len=15 z0=50 q=30

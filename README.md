@@ -38,7 +38,7 @@ RESULTS_TABLE
 
 | Block | File | Contents |
 |---|---|---|
-| cascode_core | `spice/cascode_core.sp` | four CE and four CB npn13G2 (Nx=1, 1.5 mA each), R_E of 33 ohm with a 9 um cap_rfcmim bypass on every emitter, C_B of four 10 um cap_rfcmim, CB-base divider at 0.86 of VCC, mirror reference (N = 4) with four copies of R_B in its base path, own VCC branch, damped 2 pF and series-resonant decoupling at the load top |
+| cascode_core | `spice/cascode_core.sp` | four CE and four CB npn13G2 (Nx=1, 1.5 mA each), R_E of 33 ohm with a 9 um cap_rfcmim bypass on every emitter, C_B of four 10 um cap_rfcmim, CB-base divider at 0.93 of VCC, mirror reference (N = 4) with four copies of R_B in its base path, own VCC branch, damped 2 pF and series-resonant decoupling at the load top |
 | bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, 1.5 mA out of 50 uA in the high-gain range and half of it in the low-power range, thick-oxide RANGE buffer |
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | TopMetal2 microstrip as eight pi sections |

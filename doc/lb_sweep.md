@@ -6,7 +6,7 @@ The base inductance Lb sets how much gain the base resonator of a cascode stage
 adds, and how close the stage comes to oscillation. The lb_sweep bench
 (`benches/lb_sweep.sp`) simulates stage 2 alone: `cascode_core` with its own
 `bias_dac` (IREF 50 uA, RANGE at hg times VCC), Lb as a `lumped_l` of Q 20, and
-the 212 um load stub, between 50 ohm ports at the CE base and at the
+the 218 um load stub, between 50 ohm ports at the CE base and at the
 collector. It sweeps Lb over 0, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 2.0, 2.5 and
 3.0 times the nominal value (times lb_scale), and writes one Touchstone file
 for each. The zero point is simulated at 0.01 pH (see
@@ -35,28 +35,24 @@ fast_cold sets the bound.
 ![MAG and least mu against Lb](lb_sweep.png)
 
 The figure and the table come from `make lb-sweep` on 2026-12-22, on the
-schematic with seed 1, with the nominal Lb at 2.9 pH, before the project's
-first commit. The last column is the least mu or mu-prime from 100 to 300 GHz,
-read from the same files with `tclsh tools/sparam.tcl --from 100e9`, and
-separates the base resonator's dip from the low-frequency ones.
+schematic with seed 1, with the nominal Lb at 2.9 pH and the 218 um stub. The
+last column is the least mu or mu-prime from 100 to 300 GHz, read from the
+same files with `tclsh tools/sparam.tcl --from 100e9`, and separates the base
+resonator's dip from the low-frequency ones.
 
 | Corner | Range | MAG at 2.9 pH | mu_at_1p2_min | lb_limit_ph | 100 to 300 GHz, at 1.0 and 1.2 times Lb |
 |---|---|---|---|---|---|
-| fast_cold | hg = 1 | 22.44 dB | -1.269 | 0.01 | 1.010 and 0.983 |
-| fast_cold | hg = 0 | 19.17 dB | 1.020 | 4.64 | 1.032 and 1.020 |
-| slow_hot | hg = 1 | 8.67 dB | 1.049 | none to 8.7 | 1.191 and 1.190 |
-| slow_hot | hg = 0 | 6.73 dB | 1.051 | none to 8.7 | 1.198 and 1.197 |
-
-At tt in the high-gain range the same bench gives 15.51 dB of MAG at 2.9 pH,
-`mu_at_1p2_min` of 1.024 and `lb_limit_ph` of 8.7.
+| fast_cold | hg = 1 | 22.14 dB | -1.306 | 0.01 | 1.018 and 1.006 |
+| fast_cold | hg = 0 | 19.26 dB | 1.024 | 5.8 | 1.036 and 1.025 |
+| slow_hot | hg = 1 | 9.13 dB | 1.050 | none to 8.7 | 1.182 and 1.181 |
+| slow_hot | hg = 0 | 7.03 dB | 1.051 | none to 8.7 | 1.188 and 1.188 |
 
 The nominal 2.9 pH does not meet the margin yet. At fast_cold in the high-gain
-range the base resonator's dip near 150 GHz crosses 1 between 1.0 and 1.2
-times Lb, and the stage's input reflection rises above 1 near 45 GHz at every
-Lb, so `lb_limit_ph` reads 0.01 there. In the low-power range at fast_cold the
-same dip sets `mu_at_1p2_min` at 1.020 and reaches 1 at 1.6 times Lb. At
-slow_hot the least mu, 1.05 between 15 and 20 GHz, hardly moves with Lb, and
-the resonator's dip stays above 1.19. notes/lb_sweep_fast_cold_stability.md
-gives the cause of each dip. These figures describe one stage between 50 ohm
-ports, and the sp bench's mu and mu_prime rows judge the macro with its
-matching networks.
+range the stage's input reflection rises above 1 near 45 GHz at every Lb, so
+`lb_limit_ph` reads 0.01 there, and the base resonator's dip near 150 GHz
+keeps only 1.006 at 1.2 times Lb. In the low-power range at fast_cold the same
+dip sets `mu_at_1p2_min` at 1.024. At slow_hot the least mu, 1.05 between 15
+and 20 GHz, hardly moves with Lb, and the resonator's dip stays above 1.18.
+notes/lb_sweep_fast_cold_stability.md gives the cause of each dip. These
+figures describe one stage between 50 ohm ports, and the sp bench's mu and
+mu_prime rows judge the macro with its matching networks.
