@@ -60,8 +60,8 @@ First review
    * - 6
      - Stage 2's load current returns through the top of Lload1.
      - serious
-     - Damped 2 pF cap_rfcmim and a series-resonant 9 um cap_rfcmim at each
-       load top, inside the core, and an rsil branch of its own for each stage.
+     - Damped 2 pF cap_rfcmim and two series-resonant cap_rfcmim plates at
+       each load top, inside the core, and an rsil branch of its own for each stage.
      - Every bench feeds VCC through 1 nH and 0.5 ohm; rows bias_settled and
        load_top_coupling (coupling bench).
    * - 7
@@ -133,10 +133,11 @@ Second review
      - The 2 pF decoupling is inductive at 140 GHz, so most of stage 2's load
        voltage appears at the top of Lload1.
      - serious
-     - Fixed: a 9 um cap_rfcmim, series-resonant near 140 GHz, beside the
-       damped 2 pF at each load top. At the typical corner the voltage at the
-       top of Lload1 is 4.3 % of the one at the top of Lload2 (19 % without
-       the resonant plate, scratch run of the schematic).
+     - Fixed: two cap_rfcmim plates of 8.7 and 9.3 um, series-resonant near
+       140 GHz, beside the damped 2 pF at each load top. One 9 um plate gave
+       4.3 % at the typical corner (19 % without it) but 11.7 % at fast_cold,
+       where the cap corner moves its resonance; the pair holds 2.7 to 5.9 %
+       over the five corners (coupling bench, schematic).
      - Row load_top_coupling (coupling bench), both ranges, every corner.
    * - 2
      - A capacitance-only extraction gives the core's RF wires no inductance.

@@ -76,8 +76,11 @@ xcdec vtop gnd gnd cap_rfcmim w=36u l=36u wfeed=10u
 xrdamp vtop damp gnd rppd w=20u l=0.5u
 xcdamp damp gnd cap_cmim w=36u l=36u
 
-* series-resonant shunt near 140 GHz
-* the 2 pF plate is inductive at 140 GHz, so this one grounds the load top there
-xcres vtop gnd gnd cap_rfcmim w=9u l=9u wfeed=4u
+* series-resonant shunts near 140 GHz
+* The 2 pF plate is inductive at 140 GHz, so these ground the load top there.
+* One plate alone resonates too sharply to hold over the cap corners, so two
+* slightly different plates share the band.
+xcres1 vtop gnd gnd cap_rfcmim w=8.7u l=8.7u wfeed=4u
+xcres2 vtop gnd gnd cap_rfcmim w=9.3u l=9.3u wfeed=4u
 
 .ends cascode_core

@@ -1,0 +1,110 @@
+* p1db bench, input 1 dB compression at 140 GHz
+
+.include spice/invar_dband.sp
+
+* tone from 50 ohm, its available power stepped by alterparam
+.param frequency = 140e9
+.param power_dbm = -40
+.param emf = {2*sqrt(2*50*1e-3*10**(power_dbm/10))}
+.param ramp = {10/frequency}
+
+* supply through 1 nH and 0.5 ohm of wiring, powered at the operating point
+vsupply supply 0 dc {vdd}
+lwire supply wire 1n
+rwire wire vcc 0.5
+
+* reference currents sunk by the chip, with their compliance
+iref1 iref1 0 dc 50u
+rcomp1 iref1 0 10meg
+iref2 iref2 0 dc 50u
+rcomp2 iref2 0 10meg
+
+* range pin from a CMOS driver
+vrange rangedrv 0 dc {hg*vdd}
+rrange rangedrv range 100
+
+* 50 ohm source, tone ramped in over ten cycles
+bsource emf 0 v = {emf} * sin(6.283185307 * {frequency} * time) * min(time / {ramp}, 1)
+rsource emf rfin 50
+
+* 50 ohm load
+rload rfout 0 50
+
+xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
+
+* Keep reltol at 1e-4. At the default 1e-3 the error left in each step charges
+* the CB base nodes (about 1 ns of RC), and the gain under drive moves with
+* the step size. warn=1 makes ngspice report each HBT past the model's
+* vce_max of 1.6 V, up to maxwarns lines for each step.
+.option method=trap reltol=1e-4 noinit warn=1 maxwarns=8
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(emf) v(rfout)
+
+* Step the power
+* 2 dB steps from -40 dBm. Once a step is 1 dB down, three 0.5 dB steps fill
+* the 2 dB below it, and one more 2 dB step ends the run, two steps past the
+* 1 dB point. If the gain never falls 1 dB, the steps end at 0 dBm and
+* tools/tone.tcl fails the run. At a step of a hundredth of a period ip1db
+* read 0.18 dB below a run at a six-hundredth, which takes six times as long.
+let power = -40
+let index = 0
+let past = 0
+let fine = 0
+let crossing = 0
+let small = 0
+while (past lt 2) and (power le 0)
+  alterparam power_dbm = $&power
+  reset
+  echo "p1db: step $&index at $&power dBm"
+  tran 0.0714285714p 428.571428p 0 0.0714285714p
+  wrdata p1db_step_{$&index}.txt v(emf) v(rfout)
+
+  * Estimate the gain over the last ten cycles
+  * ngspice cannot call tools/tone.tcl between steps, so this single-bin
+  * DFT only decides when to stop; the figures come from the written files.
+  linearize v(emf) v(rfout)
+  let last = length(time) - 2
+  let first = last - 999
+  let phase = 2*pi*140e9*time[first,last]
+  let output = v(rfout)[first,last]
+  let source = v(emf)[first,last]
+  let gain = 20*log10(2*sqrt(mean(output*cos(phase))^2 + mean(output*sin(phase))^2) / sqrt(mean(source*cos(phase))^2 + mean(source*sin(phase))^2))
+  if index eq 0
+    let small = gain
+  end
+  let drop = small - gain
+  echo "p1db: gain estimate $&gain dB, $&drop dB below the first step"
+
+  * Choose the next power
+  if fine gt 0
+    let fine = fine - 1
+    if fine gt 0
+      let power = power + 0.5
+    else
+      let power = crossing + 2
+    end
+  else
+    if past gt 0
+      let past = past + 1
+      let power = power + 2
+    else
+      if drop ge 1
+        let past = 1
+        let crossing = power
+        let fine = 3
+        let power = power - 1.5
+      else
+        let power = power + 2
+      end
+    end
+  end
+  let index = index + 1
+end
+echo "p1db: $&index steps written"
+.endc
+
+.end

@@ -1,0 +1,64 @@
+* tone bench, 140 GHz gain in transient
+
+.include spice/invar_dband.sp
+
+* tone of -40 dBm available from 50 ohm
+.param frequency = 140e9
+.param power_dbm = -40
+.param emf = {2*sqrt(2*50*1e-3*10**(power_dbm/10))}
+.param ramp = {10/frequency}
+
+* supply through 1 nH and 0.5 ohm of wiring, powered at the operating point
+vsupply supply 0 dc {vdd}
+lwire supply wire 1n
+rwire wire vcc 0.5
+
+* reference currents sunk by the chip, with their compliance
+iref1 iref1 0 dc 50u
+rcomp1 iref1 0 10meg
+iref2 iref2 0 dc 50u
+rcomp2 iref2 0 10meg
+
+* range pin from a CMOS driver
+vrange rangedrv 0 dc {hg*vdd}
+rrange rangedrv range 100
+
+* 50 ohm source, tone ramped in over ten cycles
+bsource emf 0 v = {emf} * sin(6.283185307 * {frequency} * time) * min(time / {ramp}, 1)
+rsource emf rfin 50
+
+* 50 ohm load
+rload rfout 0 50
+
+xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
+
+* Keep reltol at 1e-4. At the default 1e-3 the error left in each step charges
+* the CB base nodes (about 1 ns of RC), and the gain under drive moves with
+* the step size.
+.option method=trap reltol=1e-4 noinit
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(emf) v(rfout) v(xdut.xcore1.m) v(xdut.xcore1.e1) v(xdut.xcore2.m) v(xdut.xcore2.e1)
+
+* Run sixty cycles from the operating point
+* A step of a two-hundredth of a period keeps the gain within 0.02 dB of S21
+* and of a run at a six-hundredth. At a hundredth the trapezoid rule read up
+* to 0.05 dB high, and gear 0.16 dB.
+echo "tone: transient of 60 cycles at 140 GHz"
+tran 0.0357142857p 428.571428p 0 0.0357142857p
+
+* CE collector-emitter voltage at the operating point
+let vce_ce1 = v(xdut.xcore1.m)[0] - v(xdut.xcore1.e1)[0]
+let vce_ce2 = v(xdut.xcore2.m)[0] - v(xdut.xcore2.e1)[0]
+echo "vce_ce1 = $&vce_ce1"
+echo "vce_ce2 = $&vce_ce2"
+
+* Write the source and output for tools/tone.tcl
+wrdata tone.txt v(emf) v(rfout)
+echo "tone: waveform written to tone.txt"
+.endc
+
+.end

@@ -21,7 +21,43 @@ range for imaging or the low-power range for standby scanning.
 
 ## Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` from `signoff run signoff/invar_dband.toml`
+on 2026-12-22, at the five corners of the specification (tt; ss at 1.9 V and
+-20 C or 85 C; ff at 2.1 V and -20 C or 85 C). Every figure is from the
+schematic: the core is not drawn yet, so no row has been run on an extracted
+layout, and the model row waits for the model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 26.673 | dB | tt hg=1 | 26.673 | 26.673 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 15.271 | dB | slow_hot hg=1 | 15.271 | 32.352 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 15.308 | dB | slow_hot hg=1 | 15.308 | 32.379 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9586 | dB | slow_hot hg=1 | 4.4661 | 8.9586 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -9.348 | dB | fast_cold hg=1 | -16.278 | -9.348 | met on the schematic |
+| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0029 |  | fast_cold hg=0 lb_scale=0.8 | 1.0029 | 1.0029 | met on the schematic |
+| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0043 |  | fast_cold hg=0 lb_scale=0.8 | 1.0043 | 1.0043 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 11.659 | dB | slow_hot hg=0 | 11.659 | 27.305 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.29981 | dB | tt hg=1, sigma of 40 samples | 0.29981 | 0.29981 | met on the schematic |
+| DC power, high-gain range, typical corner, from transient | at most 42 | 30.183 | mW | tt hg=1 | 30.183 | 30.183 | met on the schematic |
+| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.08216 | % | slow_hot hg=1 | 0 | 0.08216 | met on the schematic |
+| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.2513 | dB | tt hg=1 | 6.2513 | 6.2513 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -26.182 | dBm | tt hg=1 | -26.182 | -26.182 | missed on the schematic (stretch) |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, 140 GHz | at most 10 | 5.9085 | % | fast_cold hg=0 | 2.6844 | 5.9085 | met on the schematic |
+
+The same run's power bench gives the bias points below, in the high-gain range
+(volts; the collector-emitter voltage of the first CE and CB unit of each
+stage, and the DAC output that feeds the mirror reference).
+
+| Corner | VCE of CE | VCE of CB | DAC output | Power (mW) |
+|---|---|---|---|---|
+| tt | 0.876 | 1.044 | 0.973 | 30.2 |
+| slow_cold | 0.715 | 1.104 | 1.036 | 28.3 |
+| slow_hot | 0.765 | 1.047 | 0.989 | 28.3 |
+| fast_cold | 0.966 | 1.061 | 0.973 | 32.1 |
+| fast_hot | 1.039 | 0.981 | 0.901 | 32.4 |
+
+The low-power range draws 14.4 to 16.7 mW.
 
 ## Pins
 

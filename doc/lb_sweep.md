@@ -42,17 +42,17 @@ resonator's dip from the low-frequency ones.
 
 | Corner | Range | MAG at 2.9 pH | mu_at_1p2_min | lb_limit_ph | 100 to 300 GHz, at 1.0 and 1.2 times Lb |
 |---|---|---|---|---|---|
-| fast_cold | hg = 1 | 22.14 dB | -1.306 | 0.01 | 1.018 and 1.006 |
-| fast_cold | hg = 0 | 19.26 dB | 1.024 | 5.8 | 1.036 and 1.025 |
-| slow_hot | hg = 1 | 9.13 dB | 1.050 | none to 8.7 | 1.182 and 1.181 |
-| slow_hot | hg = 0 | 7.03 dB | 1.051 | none to 8.7 | 1.188 and 1.188 |
+| fast_cold | hg = 1 | 23.21 dB | -1.364 | 0.01 | 1.012 and 0.998 |
+| fast_cold | hg = 0 | 20.04 dB | 1.018 | 4.64 | 1.029 and 1.018 |
+| slow_hot | hg = 1 | 9.20 dB | 1.049 | none to 8.7 | 1.172 and 1.171 |
+| slow_hot | hg = 0 | 7.10 dB | 1.051 | none to 8.7 | 1.177 and 1.176 |
 
 The nominal 2.9 pH does not meet the margin yet. At fast_cold in the high-gain
 range the stage's input reflection rises above 1 near 45 GHz at every Lb, so
 `lb_limit_ph` reads 0.01 there, and the base resonator's dip near 150 GHz
-keeps only 1.006 at 1.2 times Lb. In the low-power range at fast_cold the same
-dip sets `mu_at_1p2_min` at 1.024. At slow_hot the least mu, 1.05 between 15
-and 20 GHz, hardly moves with Lb, and the resonator's dip stays above 1.18.
+falls to 0.998 at 1.2 times Lb. In the low-power range at fast_cold the same
+dip sets `mu_at_1p2_min` at 1.018 and reaches 1 at 1.6 times Lb. At slow_hot the least mu, 1.05 between 15
+and 20 GHz, hardly moves with Lb, and the resonator's dip stays above 1.17.
 notes/lb_sweep_fast_cold_stability.md gives the cause of each dip. These
 figures describe one stage between 50 ohm ports, and the sp bench's mu and
 mu_prime rows judge the macro with its matching networks.
