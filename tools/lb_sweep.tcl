@@ -128,20 +128,11 @@ proc lb_sweep::main {arguments} {
     variable from
     variable to
     variable usage
-    set settings [dict create --factors $factors --macro "" --inductor xlb2 --load xload2]
-    while {[string match --* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments option value]
-        if {![dict exists $settings $option] || [llength $arguments] == 0} {
-            puts stderr $usage
-            return 2
-        }
-        dict set settings $option $value
-    }
-    if {[llength $arguments] != 1} {
-        puts stderr $usage
+    set parsed [sparam::options $arguments [dict create --factors $factors --macro "" --inductor xlb2 --load xload2] $usage]
+    if {[llength $parsed] == 0} {
         return 2
     }
-    set folder [lindex $arguments 0]
+    lassign $parsed settings folder
     set factors [dict get $settings --factors]
     if {[llength $factors] == 0 || [lsearch -not [lmap factor $factors {sparam::is_number $factor}] 1] >= 0} {
         puts stderr "lb_sweep.tcl: --factors needs a list of numbers, not '$factors'"

@@ -52,12 +52,10 @@ proc sparam::mu {point} {
     expr {(1.0 - [magnitude $s11] ** 2) / max($denominator, $floor)}
 }
 
+# mu-prime is mu seen from port 2
 proc sparam::mu_prime {point} {
-    variable floor
     lassign $point frequency s11 s21 s12 s22
-    set reflection [subtract $s11 [multiply [delta $point] [conjugate $s22]]]
-    set denominator [expr {[magnitude $reflection] + [magnitude [multiply $s12 $s21]]}]
-    expr {(1.0 - [magnitude $s22] ** 2) / max($denominator, $floor)}
+    mu [list $frequency $s22 $s12 $s21 $s11]
 }
 
 proc sparam::stability_k {point} {
@@ -285,26 +283,38 @@ proc sparam::read_touchstone {path} {
 }
 
 # Command line
-proc sparam::main {arguments} {
-    variable usage
-    set settings [dict create --freq 140e9 --from 1e9 --to 300e9 --prefix ""]
+# Split a command line into its options and one argument
+# Returns {settings argument}, or an empty list once the usage is printed.
+proc sparam::options {arguments defaults usage} {
+    set settings $defaults
     while {[string match --* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         if {![dict exists $settings $option] || [llength $arguments] == 0} {
             puts stderr $usage
-            return 2
-        }
-        if {$option ne "--prefix" && ![is_number $value]} {
-            puts stderr "sparam.tcl: $option needs a frequency in Hz, not '$value'"
-            return 2
+            return {}
         }
         dict set settings $option $value
     }
     if {[llength $arguments] != 1} {
         puts stderr $usage
+        return {}
+    }
+    list $settings [lindex $arguments 0]
+}
+
+proc sparam::main {arguments} {
+    variable usage
+    set parsed [options $arguments [dict create --freq 140e9 --from 1e9 --to 300e9 --prefix ""] $usage]
+    if {[llength $parsed] == 0} {
         return 2
     }
-    set path [lindex $arguments 0]
+    lassign $parsed settings path
+    foreach option {--freq --from --to} {
+        if {![is_number [dict get $settings $option]]} {
+            puts stderr "sparam.tcl: $option needs a frequency in Hz, not '[dict get $settings $option]'"
+            return 2
+        }
+    }
     set prefix [dict get $settings --prefix]
     set frequency [to_double [dict get $settings --freq]]
     set from [to_double [dict get $settings --from]]
