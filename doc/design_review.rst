@@ -56,7 +56,8 @@ First review
      - serious
      - Each stage swept in both ranges at fast_cold and slow_hot.
      - Rows mu and mu_prime (lb_scale 0.8, 1.0, 1.2, both ranges, every
-       corner); lb_sweep bench.
+       corner), met. The lb_sweep bench shows stage 2 alone short of 1.1 at
+       1.2 times Lb (``doc/lb_sweep.md``); listed in ``signoff/pending``.
    * - 6
      - Stage 2's load current returns through the top of Lload1.
      - serious
@@ -110,7 +111,9 @@ First review
      - minor
      - The p1db steps stop two steps past compression, and the log keeps the
        model's safe-operating-area warnings.
-     - p1db bench (stretch row ip1db_stretch).
+     - p1db bench (stretch row ip1db_stretch). Its log shows stage 2's CB
+       units passing 1.6 V from about -28 dBm at tt, below compression
+       (note ``tone_vce_max``); listed in ``signoff/pending``.
    * - 14
      - Base current is not compensated in current.
      - minor
