@@ -18,15 +18,15 @@ rrange range_source range 100
 vrange_flag range_flag 0 {hg}
 
 * Device under test
-xdac iref range out vcc gnd bias_dac
+xdac iref range out vcc vss bias_dac
 
 * Mirror reference stand-in
 vsense out collector 0
-xbase collector base gnd rppd w=0.5u l=5.6u $ 3.0 kohm
-xreference1 collector base emitter1 gnd npn13G2 Nx=1
-xreference2 collector base emitter2 gnd npn13G2 Nx=1
-xemitter1 emitter1 gnd gnd rppd w=4u l=0.8u $ 70 ohm
-xemitter2 emitter2 gnd gnd rppd w=4u l=0.8u $ 70 ohm
+xbase collector base vss rppd w=0.5u l=5.6u $ 3.0 kohm
+xreference1 collector base emitter1 vss npn13G2 Nx=1
+xreference2 collector base emitter2 vss npn13G2 Nx=1
+xemitter1 emitter1 vss vss rppd w=4u l=0.8u $ 70 ohm
+xemitter2 emitter2 vss vss rppd w=4u l=0.8u $ 70 ohm
 
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,6 @@
 * Bias current DAC with range pin
 
-.subckt bias_dac iref range out vcc gnd
+.subckt bias_dac iref range out vcc vss
 
 * Reference diode
 * Every current device is built of the same 10u x 2u finger, so the 1:3 ratio of
@@ -35,14 +35,14 @@ xswitched5 out gate_switched vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=
 * corner, so a full transmission gate passes it. Entering the high-gain range
 * shares the off gates' charge with the bias line, so the output dips for about
 * 0.5 us before it settles.
-xpass_n iref range_high gate_switched gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries only the off gates' charge, no DC
+xpass_n iref range_high gate_switched vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries only the off gates' charge, no DC
 xpass_p iref range_low gate_switched vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries only the off gates' charge, no DC
 xpull_up gate_switched range_high vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the off gates at VCC
 
 * Range buffer
-xinvert_n range_low range gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length, light pin load
+xinvert_n range_low range vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length, light pin load
 xinvert_p range_low range vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS width against lower hole mobility
-xbuffer_n range_high range_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two small gates
+xbuffer_n range_high range_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two small gates
 xbuffer_p range_high range_low vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS width against lower hole mobility
 
 .ends bias_dac

@@ -1,19 +1,19 @@
 * match_out, output network
 
-.subckt match_out c2 rfout gnd
+.subckt match_out c2 rfout vss
 
 * DC block, 13.8 um cap_rfcmim
 * 0.3 pF less its feed gives the series capacitive arm of the output section
-xblock c2 mid gnd cap_rfcmim w=13.8u l=13.8u wfeed=4u
+xblock c2 mid vss cap_rfcmim w=13.8u l=13.8u wfeed=4u
 
 * series line to the pad, 129 um
 * with the stub below it lowers the stage's several hundred ohms to 50 ohm
-xline mid rfout gnd lumped_line len=129 z0=50 q=30
+xline mid rfout vss lumped_line len=129 z0=50 q=30
 
 * shunt stub at the pad, 59 um, absorbs the pad
-xstub rfout gnd gnd lumped_line len=59 z0=50 q=30
+xstub rfout vss vss lumped_line len=59 z0=50 q=30
 
 * pad
-xpad rfout gnd cparasitic c=12f
+xpad rfout vss cparasitic c=12f
 
 .ends match_out
