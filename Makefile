@@ -4,7 +4,7 @@ CONFIG := signoff/invar_dband.toml
 VENV := build/venv
 PYTHON ?= python3
 
-.PHONY: all venv test tone sp noise power p1db lb-sweep signoff clean
+.PHONY: all venv test tone kick sp noise power p1db lb-sweep signoff clean
 
 all: test
 
@@ -25,6 +25,10 @@ test: venv
 tone:
 	signoff sim $(CONFIG) tone --corner tt
 
+# ring-down after kicks inside the macro, in both ranges at the row's corner
+kick:
+	signoff sim $(CONFIG) kick --corner fast_cold -j 2
+
 sp noise power p1db:
 	signoff sim $(CONFIG) $@ --corner tt
 
@@ -36,6 +40,22 @@ lb-sweep:
 # the whole sign-off run
 signoff:
 	signoff run $(CONFIG)
+
+# drawn core leaves into build/layout: Magic draws, KLayout adds EXTBlock and
+# renders build/layout/core_layout.png (copied by hand to doc/core_layout.png)
+LEAVES := hbt_array emitter_net base_cap
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f $(LEAVES:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PY) layout/extblock.py $(LEAVES:%=build/layout/%.gds)
+	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png \
+		"$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" \
+		$(LEAVES:%=build/layout/%.gds)
 
 clean:
 	rm -rf build spec

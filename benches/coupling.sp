@@ -1,4 +1,5 @@
 * coupling bench, RF voltage at the top of Lload1 from stage 2's load current
+* The worst ratio from 130 to 150 GHz is judged, with its frequency in a note.
 
 .include spice/invar_dband.sp
 
@@ -26,10 +27,24 @@ iload 0 xdut.top2 dc 0 ac 1
 
 .control
 set num_threads=1
-ac lin 1 140g 140g
-let top_coupling_pct = 100 * mag(v(xdut.top1)) / mag(v(xdut.top2))
-let top2_ohm = mag(v(xdut.top2))
+* sweep the band in 0.5 GHz steps
+ac lin 41 130g 150g
+let coupling = 100 * mag(v(xdut.top1)) / mag(v(xdut.top2))
+
+* find the worst point and its frequency
+let top_coupling_pct = vecmax(coupling)
+let index = 0
+let worst = 0
+while index < length(coupling)
+  if coupling[index] >= top_coupling_pct
+    let worst = index
+  end
+  let index = index + 1
+end
+let worst_ghz = real(frequency[worst]) / 1e9
+let top2_ohm = mag(v(xdut.top2)[worst])
 print top_coupling_pct top2_ohm
+echo "note: top_coupling_pct, the worst from 130 to 150 GHz, falls at $&worst_ghz GHz"
 .endc
 
 .end

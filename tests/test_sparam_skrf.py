@@ -27,7 +27,29 @@ FILES = [
     "least_first.s2p",
     "least_last.s2p",
     "interpolation.s2p",
+    "band_ngspice",
+    "band_peak.s2p",
+    "band_noise_block.s2p",
+    "inband_least_first.s2p",
+    "inband_least_last.s2p",
+    "inband_zero_db.s2p",
 ]
+
+# Files with a passband: a peak of S21 that falls 3 dB on both sides, and 130
+# to 150 GHz inside the file
+BAND_FILES = [
+    "band_ngspice",
+    "band_peak.s2p",
+    "band_spread_rising.s2p",
+    "band_spread_falling.s2p",
+    "inband_least_first.s2p",
+    "inband_least_last.s2p",
+    "inband_zero_db.s2p",
+]
+
+# Unilateral files, S12 = 0, whose K is infinite
+UNILATERAL = ("least_first.s2p", "least_last.s2p", "inband_least_first.s2p",
+              "inband_least_last.s2p", "inband_zero_db.s2p")
 
 # Points closer than this to the stability edge are judged as edge points
 EDGE = 1e-9
@@ -45,11 +67,34 @@ def ngspice_file(tmp_path_factory):
     return path
 
 
+@pytest.fixture(scope="module")
+def band_ngspice_file(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("band_ngspice")
+    shutil.copy(CASES / "band_resonant_two_port.cir", folder)
+    print(f"running ngspice in {folder}")
+    run = subprocess.run(["ngspice", "-b", "band_resonant_two_port.cir"], cwd=folder,
+                         capture_output=True, text=True, check=False)
+    path = folder / "band_resonant_two_port.s2p"
+    assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
+    return path
+
+
+def case_path(request, name):
+    if name == "ngspice":
+        return request.getfixturevalue("ngspice_file")
+    if name == "band_ngspice":
+        return request.getfixturevalue("band_ngspice_file")
+    return CASES / name
+
+
 @pytest.fixture(params=FILES)
 def touchstone(request):
-    if request.param == "ngspice":
-        return request.getfixturevalue("ngspice_file")
-    return CASES / request.param
+    return case_path(request, request.param)
+
+
+@pytest.fixture(params=BAND_FILES)
+def band_touchstone(request):
+    return case_path(request, request.param)
 
 
 def tcl_points(path):
@@ -136,7 +181,7 @@ def test_max_gain_matches_skrf(touchstone):
 
     # scikit-rf gives MAG wherever K > 1, and the unilateral files have no finite MSG
     compared = ~((k > 1) & (delta >= 1)) & np.isfinite(gain_db)
-    if touchstone.name not in ("least_first.s2p", "least_last.s2p"):
+    if touchstone.name not in UNILATERAL:
         assert compared.all()
     np.testing.assert_allclose(ours["gain_db"][compared], gain_db[compared], atol=1e-6)
 
@@ -150,7 +195,7 @@ def test_ngspice_file_crosses_mu_of_one(ngspice_file):
 
 @pytest.mark.parametrize("band", [(1e9, 300e9), (1e9, 40e9), (60e9, 160e9)])
 def test_command_band_minimum(ngspice_file, band):
-    figures, notes = tcl_figures(ngspice_file, "--from", str(band[0]), "--to", str(band[1]))
+    figures, notes = tcl_figures(ngspice_file, "--band", "no", "--from", str(band[0]), "--to", str(band[1]))
     theirs = network(ngspice_file)
     mu, mu_prime = edwards_sinsky(theirs.s)
     inside = (theirs.f >= band[0]) & (theirs.f <= band[1])
@@ -162,7 +207,7 @@ def test_command_band_minimum(ngspice_file, band):
 
 @pytest.mark.parametrize("frequency", [1e9, 63.0957e9, 140e9, 251.1886e9])
 def test_command_at_frequency(ngspice_file, frequency):
-    figures, _ = tcl_figures(ngspice_file, "--freq", repr(frequency))
+    figures, _ = tcl_figures(ngspice_file, "--band", "no", "--freq", repr(frequency))
     theirs = network(ngspice_file).interpolate(
         skrf.Frequency.from_f([frequency], unit="hz"), kind="linear", coords="cart")
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -174,3 +219,57 @@ def test_command_at_frequency(ngspice_file, frequency):
             assert figures["mag_db"] == pytest.approx(10 * np.log10(theirs.max_gain[0]), abs=1e-6)
         else:
             assert figures["mag_db"] == pytest.approx(10 * np.log10(theirs.max_stable_gain[0]), abs=1e-6)
+
+
+def s21_db(theirs):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(abs(theirs.s[:, 1, 0]))
+
+
+@pytest.mark.parametrize("band", [(1e9, 300e9), (130e9, 300e9), (1e9, 140e9)])
+def test_command_inband_minimum(band_touchstone, band):
+    theirs = network(band_touchstone)
+    inside = ((theirs.f >= band[0]) & (theirs.f <= band[1])
+              & (s21_db(theirs) >= 0))
+    assert inside.any(), f"{band_touchstone.name} has no gain from {band[0]:g} to {band[1]:g} Hz"
+    figures, notes = tcl_figures(band_touchstone, "--from", str(band[0]), "--to", str(band[1]))
+    mu, mu_prime = edwards_sinsky(theirs.s)
+    assert figures["mu_inband_min"] == pytest.approx(mu[inside].min(), rel=1e-9)
+    assert figures["mu_prime_inband_min"] == pytest.approx(mu_prime[inside].min(), rel=1e-9)
+    where = theirs.f[inside][np.argmin(mu[inside])]
+    assert f"note: mu_inband_min falls at {where:.6g} Hz" in notes
+    where = theirs.f[inside][np.argmin(mu_prime[inside])]
+    assert f"note: mu_prime_inband_min falls at {where:.6g} Hz" in notes
+
+
+def test_band_ngspice_least_mu_lies_out_of_band(band_ngspice_file):
+    figures, _ = tcl_figures(band_ngspice_file)
+    assert figures["mu_min"] < figures["mu_inband_min"] - 0.1
+    assert figures["mu_prime_min"] < figures["mu_prime_inband_min"] - 0.1
+
+
+def test_peak_and_edges(band_touchstone):
+    figures, _ = tcl_figures(band_touchstone)
+    theirs = network(band_touchstone)
+    gain = s21_db(theirs)
+    peak = int(np.argmax(gain))
+    level = gain[peak] - 3
+    # Nearest points at or below the level on each side of the peak
+    below = np.flatnonzero(gain[:peak] <= level).max()
+    above = peak + np.flatnonzero(gain[peak:] <= level).min()
+    # np.interp needs rising gains: S21 rises towards the peak from below
+    low = np.interp(level, gain[below:below + 2], theirs.f[below:below + 2])
+    high = np.interp(level, gain[above - 1:above + 1][::-1], theirs.f[above - 1:above + 1][::-1])
+    assert figures["peak_ghz"] == pytest.approx(theirs.f[peak] / 1e9, rel=1e-12)
+    assert figures["band_low_ghz"] == pytest.approx(low / 1e9, rel=1e-9)
+    assert figures["band_high_ghz"] == pytest.approx(high / 1e9, rel=1e-9)
+
+
+def test_spread(band_touchstone):
+    figures, _ = tcl_figures(band_touchstone)
+    theirs = network(band_touchstone)
+    edges = theirs.interpolate(skrf.Frequency.from_f([130e9, 150e9], unit="hz"),
+                               kind="linear", coords="cart")
+    inside = (theirs.f > 130e9) & (theirs.f < 150e9)
+    gains = np.concatenate([s21_db(edges), s21_db(theirs)[inside]])
+    assert figures["s21_spread_db"] == pytest.approx(gains.max() - gains.min(), rel=1e-9, abs=1e-9)

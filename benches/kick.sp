@@ -1,0 +1,70 @@
+* kick bench, ring-down after current kicks inside the macro
+
+.include spice/invar_dband.sp
+
+* kick pulse and spacing
+* 0.5 mA for 3 ps between 1 ps edges puts 2 fC on the node. The kicks are
+* 1.5 ns apart, so each ring-down is judged 1.0 to 1.3 ns after its kick
+* before the next one comes.
+.param kick_amps = 0.5m
+.param kick_edge = 1p
+.param kick_flat = 3p
+.param kick_first = 0.2n
+.param kick_spacing = 1.5n
+
+* supply through 1 nH and 0.5 ohm of wiring, powered at the operating point
+vsupply supply 0 dc {vdd}
+lwire supply wire 1n
+rwire wire vcc 0.5
+
+* reference currents sunk by the chip, with their compliance
+iref1 iref1 0 dc 50u
+rcomp1 iref1 0 10meg
+iref2 iref2 0 dc 50u
+rcomp2 iref2 0 10meg
+
+* range pin from a CMOS driver
+vrange rangedrv 0 dc {hg*vdd}
+rrange rangedrv range 100
+
+* 50 ohm terminations
+rin rfin 0 50
+rout rfout 0 50
+
+xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
+
+* kicks into stage 1's and stage 2's CB bases and stage 2's base
+* A top-level node named after a node inside xdut is that node.
+ikick_cbt1 0 xdut.cbt1 dc 0 pulse(0 {kick_amps} {kick_first} {kick_edge} {kick_edge} {kick_flat})
+ikick_cbt2 0 xdut.cbt2 dc 0 pulse(0 {kick_amps} {kick_first+kick_spacing} {kick_edge} {kick_edge} {kick_flat})
+ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_edge} {kick_edge} {kick_flat})
+
+* Integrate with the trapezoid rule, because gear's numerical damping would
+* shorten a ring. Keep reltol at 1e-4 for the CB base nodes' long RC, as in the
+* tone bench.
+.option method=trap reltol=1e-4 noinit
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfout) @ikick_cbt1[current] @ikick_cbt2[current] @ikick_b2[current]
+
+* Run from the operating point past the last window
+* The supply and RANGE carry their DC value, so the operating point is the
+* settled bias. The last window closes 4.5 ns in, with half of the 50 ps
+* running mean after it. A 0.2 ps step is 33 points a period at 150 GHz, and
+* 0.1 ps moved ring_pct by under 1 % at fast_cold.
+echo "kick: transient of 4.6 ns, one kick each at cbt1, cbt2 and b2"
+tran 0.2p 4.6n 0 0.2p
+
+* Resample on a uniform grid for tools/kick.tcl
+linearize v(rfout) @ikick_cbt1[current] @ikick_cbt2[current] @ikick_b2[current]
+let kick_cbt1 = @ikick_cbt1[current]
+let kick_cbt2 = @ikick_cbt2[current]
+let kick_b2 = @ikick_b2[current]
+wrdata kick.txt v(rfout) kick_cbt1 kick_cbt2 kick_b2
+echo "kick: waveform written to kick.txt"
+.endc
+
+.end

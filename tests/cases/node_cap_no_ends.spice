@@ -1,0 +1,3 @@
+* A subcircuit cut short
+.subckt hbt_array m1 vss
+C1 m1 vss 0.5f
