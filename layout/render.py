@@ -1,0 +1,82 @@
+"""Render the drawn leaf cells side by side into a PNG.
+
+    $PYTHON_EXE layout/render.py OUT.png RUN GDS...
+
+Each GDS's top cell is placed left to right, bottom-aligned, 10 um apart, and
+named under itself; RUN goes in the caption. Colours are the kit's layer
+properties. The file is for the datasheet, not for any check.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+GAP_UM = 10.0
+WIDTH_PX = 1800
+CAPTION = (63, 0)
+
+
+def main(out, run, paths):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    tops = []
+    for path in paths:
+        before = {cell.cell_index() for cell in layout.each_cell()}
+        layout.read(path)
+        made = [c for c in layout.top_cells() if c.cell_index() not in before]
+        if len(made) != 1:
+            raise SystemExit(f"render: {path} has no single top cell")
+        tops.append(made[0])
+    # Keep the top cells' port names, drop every other text
+    ports = {}
+    for cell in tops:
+        ports[cell.name] = [s.dtext for li in layout.layer_indexes()
+                            for s in cell.shapes(li).each() if s.is_text()]
+    for cell in layout.each_cell():
+        for li in layout.layer_indexes():
+            texts = [s for s in cell.shapes(li).each() if s.is_text()]
+            for shape in texts:
+                cell.shapes(li).erase(shape)
+    sheet = layout.create_cell("core_leaves")
+    caption = layout.layer(*CAPTION)
+    x = 0.0
+    for cell in tops:
+        box = cell.dbbox()
+        at = db.DTrans(x - box.left, -box.bottom)
+        sheet.insert(db.DCellInstArray(cell.cell_index(), at))
+        for text in ports[cell.name]:
+            sheet.shapes(caption).insert(db.DText(text.string, at * text.trans, 0.6, 0))
+        # Name each leaf under it
+        sheet.shapes(caption).insert(db.DText(cell.name, db.DTrans(x, -3.0), 2.0, 0))
+        x += box.width() + GAP_UM
+    sheet.shapes(caption).insert(
+        db.DText(f"drawn by layout/core.tcl, {run}", db.DTrans(0.0, -7.0), 2.0, 0))
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("apply-text-trans", "true")
+    view.set_config("default-text-size", "2.0")
+    view.set_config("text-font", "0")
+    view.set_config("text-color", "#000000")
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().cell("core_leaves").cell_index(), index)
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(lyp)
+    view.add_missing_layers()
+    view.max_hier()
+    view.zoom_fit()
+    full = sheet.dbbox()
+    height = int(WIDTH_PX * full.height() / full.width()) + 40
+    view.save_image(out, WIDTH_PX, height)
+    print(f"render: {out}, {WIDTH_PX} x {height} px")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4:
+        raise SystemExit("usage: render.py OUT.png RUN GDS...")
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])
