@@ -33,10 +33,10 @@ rout rfout 0 50
 
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
-* kicks into stage 1's and stage 2's CB bases and stage 2's base
+* kicks into the CB-base side of each Lb and into stage 2's base
 * A top-level node named after a node inside xdut is that node.
-ikick_cbt1 0 xdut.cbt1 dc 0 pulse(0 {kick_amps} {kick_first} {kick_edge} {kick_edge} {kick_flat})
-ikick_cbt2 0 xdut.cbt2 dc 0 pulse(0 {kick_amps} {kick_first+kick_spacing} {kick_edge} {kick_edge} {kick_flat})
+ikick_bcb1 0 xdut.bcb1 dc 0 pulse(0 {kick_amps} {kick_first} {kick_edge} {kick_edge} {kick_flat})
+ikick_bcb2 0 xdut.bcb2 dc 0 pulse(0 {kick_amps} {kick_first+kick_spacing} {kick_edge} {kick_edge} {kick_flat})
 ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_edge} {kick_edge} {kick_flat})
 
 * Integrate with the trapezoid rule, because gear's numerical damping would
@@ -48,22 +48,22 @@ ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_ed
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) @ikick_cbt1[current] @ikick_cbt2[current] @ikick_b2[current]
+save v(rfout) @ikick_bcb1[current] @ikick_bcb2[current] @ikick_b2[current]
 
 * Run from the operating point past the last window
 * The supply and RANGE carry their DC value, so the operating point is the
 * settled bias. The last window closes 4.5 ns in, with half of the 50 ps
 * running mean after it. A 0.2 ps step is 33 points a period at 150 GHz, and
 * 0.1 ps moved ring_pct by under 1 % at fast_cold.
-echo "kick: transient of 4.6 ns, one kick each at cbt1, cbt2 and b2"
+echo "kick: transient of 4.6 ns, one kick each at bcb1, bcb2 and b2"
 tran 0.2p 4.6n 0 0.2p
 
 * Resample on a uniform grid for tools/kick.tcl
-linearize v(rfout) @ikick_cbt1[current] @ikick_cbt2[current] @ikick_b2[current]
-let kick_cbt1 = @ikick_cbt1[current]
-let kick_cbt2 = @ikick_cbt2[current]
+linearize v(rfout) @ikick_bcb1[current] @ikick_bcb2[current] @ikick_b2[current]
+let kick_bcb1 = @ikick_bcb1[current]
+let kick_bcb2 = @ikick_bcb2[current]
 let kick_b2 = @ikick_b2[current]
-wrdata kick.txt v(rfout) kick_cbt1 kick_cbt2 kick_b2
+wrdata kick.txt v(rfout) kick_bcb1 kick_bcb2 kick_b2
 echo "kick: waveform written to kick.txt"
 .endc
 

@@ -9,8 +9,8 @@
 * Both must equal stage 2's in spice/invar_dband.sp, and tools/lb_sweep.tcl
 * stops when either differs. Lb is held at 0.01 pH or more, because a
 * zero-valued inductor ladder makes the operating point singular.
-.param lb_nominal = 2.9p
-.param load_length = 218
+.param lb_nominal = 3.3p
+.param load_length = 155
 .param lb_factor = 1
 .param lb = {max(lb_nominal*lb_factor*lb_scale, 0.01p)}
 .csparam lb_swept = {lb}
@@ -30,11 +30,12 @@ rcomp iref 0 10meg
 vrange rangedrv 0 dc {hg*vdd} pwl(0 0 100n {hg*vdd})
 rrange rangedrv range 100
 
-* stage 2 with its own bias, Lb and load stub
+* stage 2 with its own bias, Lb, load stub and de-Q resistor
 xdac iref range ibias vcc 0 bias_dac
 xcore base collector bcb cbt top vcc ibias 0 cascode_core
 xlb bcb cbt lumped_l l={lb} q=20
 xload collector top 0 lumped_line len={load_length} z0=50 q=30
+xrdeq collector top 0 rppd w=0.5u l=5.9u
 
 * 50 ohm ports through DC blocks
 * The blocks are ideal and large (0.16 mohm at 1 GHz), so the ports see the

@@ -65,70 +65,16 @@ end
 let factor = inoise_spectrum^2/(4*boltzmann_constant*290*50)
 let nf_db = 10*log10(factor)
 
-* list each device's total output noise
-* A noisy device gives a vector onoise_DEVICE and an onoise_DEVICE_PART for
-* each of its generators, so a name with its last part stripped that is also a
-* whole vector name is a device total. ngspice lowercases the command line
-* below, so it holds no capital letters; if it fails, the list is empty and the
-* sum check stops the run.
-print all > noise_parts.txt
-set sources = ( `grep -o '^onoise_[a-z0-9_.]*_[a-z0-9]* ' noise_parts.txt | rev | cut -d_ -f2- | rev | sort -u | grep -w -f - noise_parts.txt | cut -d' ' -f1` )
-
-* sum output noise power by instance name prefix
-let total = 0
-let stage1 = 0
-let stage2 = 0
-let input = 0
-let resistor = 0
-let other = 0
-foreach name $sources
-  let power = $name^2
-  let total = total + power
-  strstr core1 $name .xdut.xcore1.
-  strstr dac1 $name .xdut.xdac1.
-  strstr core2 $name .xdut.xcore2.
-  strstr dac2 $name .xdut.xdac2.
-  strstr network $name .xdut.xin.
-  strcmp source_differs $name onoise_rsource
-  if $core1 ge 0 or $dac1 ge 0
-    let stage1 = stage1 + power
-  else
-    if $core2 ge 0 or $dac2 ge 0
-      let stage2 = stage2 + power
-    else
-      if $network ge 0
-        let input = input + power
-      else
-        if $source_differs eq 0
-          let resistor = resistor + power
-        else
-          let other = other + power
-        end
-      end
-    end
-  end
-end
-
-* check the devices account for the whole output noise
-let sums_agree = 0
-let sums_agree = abs(total/onoise_spectrum^2 - 1) lt 1e-6
-if sums_agree eq 0
-  echo "error: the device totals do not sum to the output noise"
-  quit 1
-end
-
-* report
-let nf_share_stage1_pct = 100*stage1/total
-let nf_share_stage2_pct = 100*stage2/total
-let nf_share_input_pct = 100*input/total
-let nf_share_source_pct = 100*resistor/total
-let nf_share_other_pct = 100*other/total
+* report the noise figure
+* It comes before the shares, so a failing share script cannot hide it.
 echo "nf_db = $&nf_db"
-echo "nf_share_stage1_pct = $&nf_share_stage1_pct"
-echo "nf_share_stage2_pct = $&nf_share_stage2_pct"
-echo "nf_share_input_pct = $&nf_share_input_pct"
-echo "nf_share_source_pct = $&nf_share_source_pct"
-echo "nf_share_other_pct = $&nf_share_other_pct"
+
+* write every vector for the shares
+* The bench's post script, tools/noise_shares.tcl, sums each block's device
+* totals from this file and checks them against onoise_spectrum to 1e-6, so
+* 16 digits keep the printed values' rounding out of that check.
+set numdgt = 15
+print all > noise_parts.txt
 .endc
 
 .end

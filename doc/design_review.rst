@@ -145,9 +145,11 @@ Second review
    * - 2
      - A capacitance-only extraction gives the core's RF wires no inductance.
      - serious
-     - Not built yet: the core is not drawn. The rule is in the layout's
-       pending row: a lumped_line of drawn length and stated Q in each RF wire.
-     - ``signoff/pending`` (cascode_core_layout).
+     - The leaves are drawn and extracted, and cascode_core joins them with a
+       lumped_line (or lumped_l for via stacks) for each bus, emitter feed and
+       ground return, in schematic and extracted runs alike. Their lengths are
+       planned, not drawn, because the stage's placement is not drawn yet.
+     - ``signoff/pending`` (core_floorplan).
    * - 3
      - lumped_l with a fixed R gives Q of 3 at 14 GHz instead of about 9.5.
      - minor
@@ -161,3 +163,181 @@ Second review
      - serious
      - Not built yet: the model. The rule is in its pending row.
      - ``signoff/pending`` (model_s21).
+
+Review of the first cut
+-----------------------
+
+Findings 15 to 23 of *invar-dband design review*, section "Review of the
+first cut". Figures in this table are from the full ``signoff run`` of
+2026-12-22, with the drawn leaves extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - Gain from regeneration on a narrow peak that moves from 134 to
+       145 GHz; S21 from 15.3 to 32.4 dB over the corners.
+     - serious
+     - Partly fixed. The network is tuned so that the fast corners peak at
+       140 to 142 GHz and the slow ones near 132 GHz (notes
+       ``gain_corner_spread``, ``sigma_redesign``). Most of the corner spread
+       is the transistor's own (unilateral gain of 6.1 dB at slow_hot and
+       12.7 dB at fast_cold at 140 GHz), so S21 still runs from 13.9 to
+       31.6 dB, and the 130 to 150 GHz spread is 6.4 to 9.0 dB.
+     - Rows s21_hg, s21_sigma, stretch row s21_spread (sp bench's band
+       figures); ``signoff/pending`` (redesign_targets).
+   * - 16
+     - Sigma judged at tt only; 1.20 dB at fast_cold.
+     - serious
+     - The lock judges every corner. 0.27, 0.26, 0.24, 0.35 and 0.30 dB at
+       tt, slow_cold, slow_hot, fast_cold and fast_hot.
+     - Row s21_sigma, 40 samples at every corner.
+   * - 17
+     - The mu rows read the port stubs at 1 GHz, not the amplifier.
+     - serious
+     - The sp bench prints least mu and mu-prime where |S21| is 0 dB or
+       more. In-band mu reads 1.066 against the project's 1.1.
+     - Rows mu_inband and mu_prime_inband (``tests/sparam.test``, the
+       scikit-rf cross-check); mu_inband in ``signoff/pending``.
+   * - 18
+     - A pin named gnd is ngspice's node 0, so ground-return models are
+       shorted.
+     - serious
+     - Every block's ground pin is vss. Each stage returns to the plane
+       through 0.5 pH, each emitter network through its own 0.5 pH (note
+       ``ground_return``). With every return doubled, mu at 300 GHz reads
+       0.984 at fast_cold.
+     - Rows mu_ground, mu_prime_ground, and the in-band rows at
+       gnd_scale 1 and 2; the first two in ``signoff/pending``.
+   * - 19
+     - Noise figure 8.96 dB at slow_hot, 0.04 dB from the limit.
+     - serious
+     - Input stub set towards stage 1's noise optimum, 8.89 dB; the
+       0.5 dB margin is not reached (note ``noise_drawn_core``).
+     - Row nf_hg; ``signoff/pending`` (redesign_targets).
+   * - 20
+     - No bench shows internal stability; stage 2 alone has |S11| above 1
+       near 44 GHz.
+     - serious
+     - The kick bench kicks the CB-base side of each Lb and stage 2's base at
+       fast_cold, 1.2 times Lb: 0.0011 % left after 1 ns. Stage 2 alone
+       still reads mu of -0.58 at 40 GHz at fast_cold.
+     - Row kick_ringdown; note ``kick_oscillating_copy``; lb_sweep bench;
+       ``signoff/pending`` (lb_sweep_margin).
+   * - 21
+     - Excess phase off by default.
+     - minor
+     - Run as a crossing (``doc/crossings.md``).
+     - ``doc/crossings.md``; ``signoff/pending`` where it fails.
+   * - 22
+     - Cc is never extracted.
+     - minor
+     - Not done: Cc stays a cap_cmim at the top level.
+     - ``signoff/pending`` (cc_leaf).
+   * - 23
+     - Small bench gaps: coupling judged at 140 GHz only, figures not in
+       CI's log, IREF at 0.83 V at slow_cold, a last line without a line end,
+       a noise-parameter block.
+     - minor
+     - The coupling bench judges 130 to 150 GHz; ``.ci/run`` prints each
+       configuration's table; the README states IREF's range (0.82 to
+       1.19 V); the Touchstone reader accepts a complete last line and
+       reads past a noise-parameter block.
+     - ``tests/sparam.test``; row load_top_coupling (in
+       ``signoff/pending``).
+
+Review of the redesign
+----------------------
+
+The redesigned circuit (drawn leaves, wires modelled at the level above,
+retuned networks) was read against the specification, the plan and the
+earlier reviews by one reviewer who had no part in the redesign, hunting
+faults across ordinary operation, limits and mode changes, and budgets. It
+read the netlists, benches, configurations, layout script and notes, and ran
+single sp cases and scratch decks. It found no fault in the bias points: CE
+collector-emitter voltage at least 0.715 V at slow_cold, CB at least 0.98 V at
+fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With every ground return doubled, mu 0.984 and mu-prime 0.667 at
+       300 GHz (fast_cold, high gain, 1.2 times Lb); |S22| above 1 from 319 to
+       367 GHz at nominal.
+     - serious
+     - Open. 2 ohm in series with each Lb holds mu but fails s11_hg.
+     - Rows mu_ground, mu_prime_ground, in ``signoff/pending``.
+   * - 2
+     - With excess phase on, mu 0.931 and mu-prime -1.40 in band at
+       fast_cold, S11 -8.36 dB.
+     - serious
+     - Open; run as a crossing.
+     - ``doc/crossings.md`` and its pending rows.
+   * - 3
+     - C_B's pin at base_cap's centre puts about 4.3 pH in the Lb wire alone,
+       above the 3.3 pH of Lb; at 1.5 times Lb mu falls to 0.956.
+     - serious
+     - Open: the stage's placement is not drawn.
+     - ``signoff/pending`` (core_floorplan).
+   * - 4
+     - 0.9 dB of gain margin at slow_hot, on the falling skirt.
+     - serious
+     - Open; the fast corners' sigma sets the tuning (note
+       ``sigma_redesign``).
+     - Row s21_hg; ``signoff/pending`` (redesign_targets).
+   * - 5
+     - Noise figure margin 0.11 dB.
+     - serious
+     - Open (note ``noise_drawn_core``).
+     - Row nf_hg; ``signoff/pending`` (redesign_targets).
+   * - 6
+     - 16 um emitter feeds cannot be drawn with four emitter_net cells
+       below the row; 24 um costs 0.14 dB and 0.03 dB of noise figure.
+     - minor
+     - Open, with the placement.
+     - ``signoff/pending`` (core_floorplan).
+   * - 7
+     - Cc undrawn.
+     - minor
+     - Open.
+     - ``signoff/pending`` (cc_leaf).
+   * - 8
+     - CB units pass vce_max from -24 dBm; the pending row quoted older
+       figures.
+     - minor
+     - Pending row updated.
+     - ``signoff/pending`` (cb_vce_max_swing).
+   * - 9
+     - load_top_coupling misses at slow_cold (12.49 %), not fast_cold.
+     - minor
+     - Pending row updated.
+     - Row load_top_coupling, in ``signoff/pending``.
+   * - 10
+     - The kick bench kicked cbt, the C_B side of Lb, close to an RF short.
+     - minor
+     - Fixed: it kicks bcb1 and bcb2, the CB-base side (2.5 to 2.7 mV peaks
+       at the output against 0.5 to 0.8 mV before).
+     - Row kick_ringdown.
+   * - 11
+     - Stale documents.
+     - minor
+     - Fixed: notes, pending, this table and the README.
+     - This file; ``signoff/pending``.
+   * - 12
+     - In-band mu 1.067 against 1.1.
+     - serious
+     - Open, with 1 to 3.
+     - Row mu_inband, in ``signoff/pending``.

@@ -7,12 +7,35 @@
 # generators. Sizes are in um.
 
 # Set the stage's sizes
+# strap_w: least Metal2, as the CE-CB node's capacitance is budgeted.
+# pad_in, pad_out: via pads beside each bar, clear of the device and its ring.
+# pad_h: one TopVia1 (0.42, Metal5 0.1 round it); taller pads gain little
+# inductance and add capacitance to the substrate taps beside them.
+# tv1_sur: TopMetal1 beyond a TopVia1 stack (the deck asks 0.42 beyond a cut).
+# tm1_gap: TopMetal1 spacing, the deck's 1.64 and a margin.
+# in_w: at least the pads need; a wider in edge couples more to out.
+# bcb_w: TopMetal1 bus width, 3 um for a low inductance.
+# out_w: Metal5 bus width; wider brings out's edge nearer in.
+# stub_w: least TopMetal2, the part of out that crosses bcb.
+# tv2_cut, tv2_sur: one TopVia2 and the TopMetal enclosure round it.
+# bcb_lift: bcb's TopVia1 this far up its pads, away from out.
+# pin_w: width of the in and bcb pins.
 set size [dict create \
     n_ce      4    \
     strap_w   0.2  \
-    in_w      1.0  \
-    bcb_w     1.0  \
-    bus_gap   1.0  \
+    pad_in    1.6  \
+    pad_out   2.3  \
+    pad_h     0.7  \
+    tv1_sur   0.35 \
+    tm1_gap   1.8  \
+    in_w      2.7  \
+    out_w     2.2  \
+    bcb_w     3.0  \
+    stub_w    2.0  \
+    tv2_cut   0.9  \
+    tv2_sur   0.5  \
+    bcb_lift  2.0  \
+    pin_w     3.0  \
     re_w      6.0  \
     re_l      0.5  \
     ce_side   9.0  \
@@ -25,13 +48,14 @@ set size [dict create \
 
 # Measure the kit's npn13G2 about its origin
 # Its inner cell is mirrored, so the collector bar is the upper one. Its Activ
-# ring is 0.5 wide; at these pitches neighbours share one side of it.
+# ring is 0.5 wide and reaches ring_yt above the origin but 0.45 less below;
+# at these pitches neighbours share one side of it.
 set npn [dict create \
     psd_x  3.35   psd_yb 3.33   psd_yt 3.78  \
-    c_yb   1.01   c_yt   1.25   c_x    0.925 \
+    c_yb   1.01   c_yt   1.25   \
     b_yb  -1.26   b_yt  -1.02   \
-    e_yb  -0.785  e_x    0.925 \
-    px     5.8    py     6.21  \
+    e_yb  -0.785  e_yt   0.77   e_x    0.925 \
+    ring_yt 3.58  ring_side 0.5 px     5.8   \
 ]
 
 # Note the generators' fixed margins
@@ -66,9 +90,10 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Place a cell with its origin at a point
-proc place {cell x y} {
+# An orientation of v turns it upside down about its origin.
+proc place {cell x y {orient 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
 }
 
 # Make a generated device under a fixed cell name
@@ -103,14 +128,15 @@ device rfcmim_cb cap_rfcmim w $cb_side l $cb_side nx 2 ny 2 tconnect 0 bconnect 
 set rp_hy [expr {$re_l / 2.0 + $rp_psd}]
 
 #---------------------------------------------------------------------------
-# hbt_array: CE CE REF CE CE, each CB one pitch above its CE
+# hbt_array: CE CE REF CE CE, each CB upside down one row above its CE
 #---------------------------------------------------------------------------
 load hbt_array -silent
 set ncol [expr {$n_ce + 1}]
 set kref [expr {$n_ce / 2}]
 set y_ce $psd_yb
-set y_cb [expr {$y_ce + $py}]
-set height [expr {$y_cb + $psd_yt}]
+# Share the ring side between the rows
+# The CB is flipped, so its base faces the top edge and its collector the CE.
+set y_cb [expr {$y_ce + 2 * $ring_yt - $ring_side}]
 set sw [expr {$strap_w / 2.0}]
 set xs {}
 set ce_cols {}
@@ -119,11 +145,13 @@ for {set k 0} {$k < $ncol} {incr k} {
     if {$k != $kref} { lappend ce_cols $k }
 }
 set xref [lindex $xs $kref]
+set x_first [lindex $xs [lindex $ce_cols 0]]
+set x_last [lindex $xs [lindex $ce_cols end]]
 
 # Place the transistors, reference centred
 foreach k $ce_cols {
     place npn13G2 [lindex $xs $k] $y_ce
-    place npn13G2 [lindex $xs $k] $y_cb
+    place npn13G2 [lindex $xs $k] $y_cb v
 }
 place npn13G2 $xref $y_ce
 
@@ -132,46 +160,59 @@ place npn13G2 $xref $y_ce
 # kit cell's ring; the union it writes is what the DRC deck checks.
 for {set k 0} {$k <= $ncol} {incr k} {
     set xt [expr {$psd_x + ($k - 0.5) * $px}]
-    set rows [list $y_ce]
+    set rows [list [list [expr {$y_ce - $psd_yb}] [expr {$y_ce + $psd_yt}]]]
     # Tap the CB row only beside a CB
-    if {([expr {$k - 1}] in $ce_cols) || ($k in $ce_cols)} { lappend rows $y_cb }
-    foreach y0 $rows {
-        rect psc [expr {$xt - 0.2}] [expr {$y0 - $psd_yb + 0.9}] \
-            [expr {$xt + 0.2}] [expr {$y0 + $psd_yt - 0.9}]
+    if {([expr {$k - 1}] in $ce_cols) || ($k in $ce_cols)} {
+        lappend rows [list [expr {$y_cb - $psd_yt}] [expr {$y_cb + $psd_yb}]]
+    }
+    foreach row $rows {
+        lassign $row lo hi
+        rect psc [expr {$xt - 0.2}] [expr {$lo + 0.9}] [expr {$xt + 0.2}] [expr {$hi - 0.9}]
     }
 }
 
-# Widen base bars to via pads
-set pad_in 1.6
-set pad_out 2.3
-set base_rows [list [list $xref $y_ce]]
-foreach k $ce_cols {
-    lappend base_rows [list [lindex $xs $k] $y_ce] [list [lindex $xs $k] $y_cb]
-}
-foreach xy $base_rows {
-    lassign $xy x y0
-    rect m1 [expr {$x - $pad_out}] [expr {$y0 + $b_yb}] [expr {$x + $pad_out}] [expr {$y0 + $b_yt}]
-}
+# Set the via pads and the buses
+# Every base and CB collector bar runs out on Metal1 to a pad on each side,
+# pad_in to pad_out from the device's centre, with stacked vias up to its
+# bus. in (TopMetal1) lies over the CE bases at the bottom edge. bcb
+# (TopMetal1) lies over the CB bases at the top edge, its TopVia1 bcb_lift up
+# the pad, away from out. out runs between the rows on Metal5, whose thin
+# sides couple less to in and bcb than TopMetal1's would.
+set in_p1 [expr {$y_ce + $b_yt - $pad_h}]
+set in_p2 [expr {$y_ce + $b_yt}]
+set bcb_p0 [expr {$y_cb - $b_yt + 0.09}]
+set bcb_p1 [expr {$bcb_p0 + $bcb_lift}]
+set bcb_p2 [expr {$bcb_p1 + $pad_h}]
+set out_p2 [expr {$y_cb - $c_yb}]
+set out_p1 [expr {$out_p2 - $pad_h}]
+set in_y2 [expr {max($in_w, $in_p2 + $tv1_sur)}]
+set out_y2 [expr {$out_p2 + 0.02}]
+set out_y1 [expr {$out_y2 - $out_w}]
+set bcb_y1 [expr {$bcb_p1 - $tv1_sur}]
+set height [expr {max($bcb_y1 + $bcb_w, $bcb_p2 + $tv1_sur, $y_cb + $psd_yb)}]
+set bus_x1 [expr {$x_first - $pad_out - $tv1_sur}]
+set bus_x2 [expr {$x_last + $pad_out + $tv1_sur}]
 
-# Draw the buses before their vias
-# in (Metal4) runs through the CE base bars; bcb (Metal4) below the CB base
-# bars and out (Metal3) above the CB collector bars keep bus_gap from them, so
-# that none runs beside the CE-CB node. Metal4 sits farther than Metal3 above
-# the emitters and straps it crosses. in and bcb are fed at the row's centre,
-# in from the bottom edge and bcb from the top through the place that has no
-# CB; out's pin sits half a pitch beside bcb's.
-set in_y1 [expr {$y_ce + ($b_yb + $b_yt) / 2.0 - $in_w / 2.0}]
-set in_y2 [expr {$in_y1 + $in_w}]
-set bcb_y2 [expr {$y_cb + $b_yb - $bus_gap}]
-set bcb_y1 [expr {$bcb_y2 - $bcb_w}]
-set out_y1 [expr {$y_cb + $c_yt + $bus_gap}]
-set x_first [lindex $xs [lindex $ce_cols 0]]
-set x_last [lindex $xs [lindex $ce_cols end]]
-rect m4 [expr {$x_first - $pad_out}] $in_y1 [expr {$x_last + $pad_out}] $in_y2
-rect m4 [expr {$xref - $in_w / 2.0}] 0 [expr {$xref + $in_w / 2.0}] $in_y2
-rect m4 [expr {$x_first - $pad_out}] $bcb_y1 [expr {$x_last + $pad_out}] $bcb_y2
-rect m4 [expr {$xref - $bcb_w / 2.0}] $bcb_y1 [expr {$xref + $bcb_w / 2.0}] $height
-rect m3 [expr {$x_first - $c_x}] $out_y1 [expr {$x_last + $c_x}] $height
+# Draw the buses
+rect m6 $bus_x1 0 $bus_x2 $in_y2
+rect m5 $bus_x1 $out_y1 $bus_x2 $out_y2
+rect m6 $bus_x1 $bcb_y1 $bus_x2 $height
+
+# Lift out to TopMetal2 over bcb at the centre
+# No CB stands above the reference, so out's stub climbs there, through one
+# TopVia1 and one TopVia2 on a least TopMetal1 island midway between in and
+# bcb; Metal5 reaches down to it.
+set hs [expr {$stub_w / 2.0}]
+set hi [expr {$tv2_cut / 2.0 + $tv2_sur}]
+set yi [expr {($in_y2 + $bcb_y1) / 2.0}]
+if {$yi - $hi < $in_y2 + $tm1_gap || $yi + $hi > $bcb_y1 - $tm1_gap} {
+    error "hbt_array: no room for out's TopMetal1 island at $yi"
+}
+rect m5 [expr {$xref - $hi}] [expr {min($yi - $hi, $out_y1)}] [expr {$xref + $hi}] [expr {max($yi + $hi, $out_y2)}]
+rect m6 [expr {$xref - $hi}] [expr {$yi - $hi}] [expr {$xref + $hi}] [expr {$yi + $hi}]
+stack [expr {$xref - $hi + $tv1_sur}] [expr {$yi - $hi + $tv1_sur}] [expr {$xref + $hi - $tv1_sur}] [expr {$yi + $hi - $tv1_sur}] 5 6
+stack [expr {$xref - $hi}] [expr {$yi - $hi}] [expr {$xref + $hi}] [expr {$yi + $hi}] 6 7
+rect m7 [expr {$xref - $hs}] [expr {$yi - $hi}] [expr {$xref + $hs}] $height
 
 # Run emitters down to the edge
 foreach k [concat $ce_cols $kref] {
@@ -179,21 +220,28 @@ foreach k [concat $ce_cols $kref] {
     rect m2 [expr {$x - $e_x}] 0 [expr {$x + $e_x}] [expr {$y_ce + $e_yb + 0.1}]
 }
 
+# Widen the reference's base bar to its via pad
+rect m1 [expr {$xref - $pad_out}] [expr {$y_ce + $b_yb}] [expr {$xref + $pad_out}] [expr {$y_ce + $b_yt}]
+
 foreach k $ce_cols {
     set x [lindex $xs $k]
-    # Join CE bases to in, CB bases to bcb
+    # Widen the bars to their pads
+    rect m1 [expr {$x - $pad_out}] [expr {$y_ce + $b_yb}] [expr {$x + $pad_out}] [expr {$y_ce + $b_yt}]
+    rect m1 [expr {$x - $pad_out}] [expr {$y_cb - $b_yt}] [expr {$x + $pad_out}] [expr {$y_cb - $b_yb}]
+    rect m1 [expr {$x - $pad_out}] [expr {$y_cb - $c_yt}] [expr {$x + $pad_out}] [expr {$y_cb - $c_yb}]
     foreach s {-1 1} {
         set x1 [expr {min($x + $s * $pad_in, $x + $s * $pad_out)}]
         set x2 [expr {max($x + $s * $pad_in, $x + $s * $pad_out)}]
-        stack $x1 [expr {$y_ce + $b_yb}] $x2 [expr {$y_ce + $b_yt}] 1 4
-        rect m1 $x1 $bcb_y1 $x2 [expr {$y_cb + $b_yt}]
-        stack $x1 [expr {$bcb_y1 + 0.1}] $x2 [expr {$bcb_y2 - 0.1}] 1 4
+        # Stack CE bases to in
+        stack $x1 $in_p1 $x2 $in_p2 1 6
+        # Stack CB bases to bcb
+        stack $x1 $bcb_p0 $x2 $bcb_p2 1 5
+        stack $x1 $bcb_p1 $x2 $bcb_p2 5 6
+        # Stack CB collectors to out
+        stack $x1 $out_p1 $x2 $out_p2 1 5
     }
-    # Take CB collectors up to out
-    rect m1 [expr {$x - 0.8}] [expr {$y_cb + $c_yb}] [expr {$x + 0.8}] [expr {$out_y1 + 0.6}]
-    stack [expr {$x - 0.8}] [expr {$out_y1 + 0.1}] [expr {$x + 0.8}] [expr {$out_y1 + 0.5}] 1 3
     # Strap CE collector to CB emitter
-    rect m2 [expr {$x - $sw}] [expr {$y_ce + $c_yb - 0.015}] [expr {$x + $sw}] [expr {$y_cb + $e_yb + 0.1}]
+    rect m2 [expr {$x - $sw}] [expr {$y_ce + $c_yb - 0.015}] [expr {$x + $sw}] [expr {$y_cb - $e_yt + 0.1}]
     stack [expr {$x - $sw}] [expr {$y_ce + $c_yb + 0.03}] [expr {$x + $sw}] [expr {$y_ce + $c_yt - 0.01}] 1 2
 }
 
@@ -206,15 +254,17 @@ stack [expr {$xref + $pad_in}] [expr {$y_ce + $b_yb}] [expr {$xref + $pad_out}] 
 rect m2 [expr {$xref + $pad_in}] 0 [expr {$xref + $pad_in + 0.4}] [expr {$y_ce + $b_yt}]
 
 # Label ports in schematic order
-pin in m4 [expr {$xref - $in_w / 2.0}] 0 [expr {$xref + $in_w / 2.0}] 0.5
+# in, out and bcb are fed at the row's centre, so their pins sit there;
+# out's on TopMetal2 lies over bcb's on TopMetal1.
+set hp [expr {$pin_w / 2.0}]
+pin in m6 [expr {$xref - $hp}] 0 [expr {$xref + $hp}] 0.5
 set i 0
 foreach k $ce_cols {
     set x [lindex $xs $k]
     pin m[incr i] m2 [expr {$x - $sw}] [expr {$y_ce + $c_yt + 0.3}] [expr {$x + $sw}] [expr {$y_ce + $c_yt + 0.8}]
 }
-set xout [expr {$xref + $px / 2.0}]
-pin out m3 [expr {$xout - 0.5}] [expr {$height - 0.5}] [expr {$xout + 0.5}] $height
-pin bcb m4 [expr {$xref - $bcb_w / 2.0}] [expr {$height - 0.5}] [expr {$xref + $bcb_w / 2.0}] $height
+pin out m7 [expr {$xref - $hs}] [expr {$height - 0.5}] [expr {$xref + $hs}] $height
+pin bcb m6 [expr {$xref - $hp}] [expr {$height - 0.5}] [expr {$xref + $hp}] $height
 set i 0
 foreach k $ce_cols {
     set x [lindex $xs $k]

@@ -46,8 +46,14 @@ def main(out, run, paths):
         box = cell.dbbox()
         at = db.DTrans(x - box.left, -box.bottom)
         sheet.insert(db.DCellInstArray(cell.cell_index(), at))
+        # Join the names of pins that share a place
+        places = {}
         for text in ports[cell.name]:
-            sheet.shapes(caption).insert(db.DText(text.string, at * text.trans, 0.6, 0))
+            key = (round(text.x, 2), round(text.y, 2))
+            places.setdefault(key, (text, []))[1].append(text.string)
+        for text, names in places.values():
+            label = " / ".join(sorted(set(names)))
+            sheet.shapes(caption).insert(db.DText(label, at * text.trans, 0.6, 0))
         # Name each leaf under it
         sheet.shapes(caption).insert(db.DText(cell.name, db.DTrans(x, -3.0), 2.0, 0))
         x += box.width() + GAP_UM

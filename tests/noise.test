@@ -7,7 +7,9 @@ tcltest::configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set bench [file join $root benches noise.sp]
-set pads [file join $here cases noise_pads.sp]
+set tool [file join $root tools noise_shares.tcl]
+set cases [file join $here cases]
+set pads [file join $cases noise_pads.sp]
 
 # Work in a fresh folder under the system's temporary directory
 # An empty start-up file there keeps a user's .spiceinit out of these runs.
@@ -52,6 +54,7 @@ proc run_deck {text} {
         return -code error "ngspice is not on the PATH"
     }
     set path [file join $::scratch noise_case.sp]
+    file delete [file join $::scratch noise_parts.txt]
     set channel [open $path w]
     puts $channel $text
     close $channel
@@ -87,6 +90,45 @@ proc figure {figures name} {
         return -code error "figure $name is not a number: $value"
     }
     return $value
+}
+
+# Run the share script on a file, as the bench's post does
+# A non-zero exit fails with the script's words; a line that is neither a
+# note nor a figure fails too.
+proc run_shares {path} {
+    set status [catch {exec [info nameofexecutable] $::tool $path 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        return -code error "noise_shares.tcl exited with [lindex [dict get $options -errorcode] 2]: $output"
+    }
+    if {$status} {
+        return -code error $output
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^note: } $line]} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return -code error "noise_shares.tcl printed '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Copy a file less the lines that match a pattern, which must match one
+proc drop_lines {from to pattern} {
+    set channel [open $from]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines $pattern]
+    if {[llength $lines] - [llength $kept] != 1} {
+        return -code error "$from: not one line matches $pattern"
+    }
+    set channel [open $to w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
 }
 
 # Noise figure and shares of a pi pad, by nodal analysis
@@ -141,10 +183,20 @@ set runs [dict create]
 foreach {pad shunt series kelvin} {noise_pad_3db 292.4 17.61 290.0 noise_pad_6db 150.5 37.35 358.0} {
     puts "running the noise bench on $pad"
     flush stdout
+    set parts [file join $scratch ${pad}_parts.txt]
     if {[catch {run_deck [pad_deck $pad]} figures]} {
         set figures [dict create error $figures]
+        set shares_found [dict create error "the bench failed: [dict get $figures error]"]
+    } else {
+        # Keep the run's vectors for the share script
+        file copy -force [file join $scratch noise_parts.txt] $parts
+        if {[catch {run_shares $parts} shares_found]} {
+            set shares_found [dict create error $shares_found]
+        }
     }
     dict set runs $pad figures $figures
+    dict set runs $pad shares $shares_found
+    dict set runs $pad parts $parts
     dict set runs $pad answer [pad_answer $shunt $series $kelvin]
 }
 
@@ -153,6 +205,18 @@ proc pad_figure {pad name} {
     set figures [dict get $::runs $pad figures]
     if {[dict exists $figures error]} {
         return -code error [dict get $figures error]
+    }
+    figure $figures $name
+}
+
+# Read a share of a pad's run, or the share script's error
+proc pad_share {pad name} {
+    set figures [dict get $::runs $pad shares]
+    if {[dict exists $figures error]} {
+        return -code error [dict get $figures error]
+    }
+    if {![dict exists $figures $name]} {
+        return -code error "noise_shares.tcl printed no figure $name"
     }
     figure $figures $name
 }
@@ -166,7 +230,7 @@ test noise-1.2 {the 3 dB pad reads its nodal noise figure} -body {
 } -match milli_db -result [dict get $runs noise_pad_3db answer nf_db]
 
 test noise-1.3 {the 3 dB pad's shares follow its arms} -body {
-    lmap name $shares {pad_figure noise_pad_3db $name}
+    lmap name $shares {pad_share noise_pad_3db $name}
 } -match hundredth_point -result [lmap name $shares {dict get $runs noise_pad_3db answer $name}]
 
 test noise-2.1 {a matched 6 dB pad at 358 K reads 6.70 dB} -body {
@@ -178,7 +242,7 @@ test noise-2.2 {the 6 dB pad reads its nodal noise figure} -body {
 } -match milli_db -result [dict get $runs noise_pad_6db answer nf_db]
 
 test noise-2.3 {the 6 dB pad's shares follow its arms} -body {
-    lmap name $shares {pad_figure noise_pad_6db $name}
+    lmap name $shares {pad_share noise_pad_6db $name}
 } -match hundredth_point -result [lmap name $shares {dict get $runs noise_pad_6db answer $name}]
 
 # Garbled benches
@@ -202,11 +266,11 @@ test noise-3.4 {a source resistor away from 290 K fails} -body {
     figure [run_deck [pad_deck noise_pad_3db [list {^alter rsource }]]] nf_db
 } -returnCodes error -match glob -result {ngspice exited with 1: *not at 290 K*}
 
-test noise-3.5 {a device left out of the shares fails} -body {
-    set deck [pad_deck noise_pad_3db]
-    set deck [string map {{let total = total + power} {let total = total + 0.5*power}} $deck]
-    figure [run_deck $deck] nf_db
-} -returnCodes error -match glob -result {ngspice exited with 1: *do not sum to the output noise*}
+test noise-3.5 {a device left out of the 3 dB pad's vectors fails the shares} -body {
+    set path [file join $scratch noise_pad_3db_less_one.txt]
+    drop_lines [dict get $runs noise_pad_3db parts] $path {^onoise_r\.xdut\.xcore2\.rarm = }
+    run_shares $path
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *the 9 device totals do not sum to the output noise*}
 
 test noise-4.1 {a missing ngspice fails the run} -setup {
     set saved_path $env(PATH)
@@ -218,6 +282,145 @@ test noise-4.1 {a missing ngspice fails the run} -setup {
     set env(PATH) $saved_path
     unset -nocomplain ::auto_execs(ngspice)
 } -returnCodes error -result {ngspice is not on the PATH}
+
+# Write a synthetic noise_parts.txt of 3203 devices
+# Each group's power is split evenly over its devices: stage 1 holds 45 %,
+# stage 2 25 %, the input 10 %, the source 15 % and the rest 5 % of 1e-16
+# V^2/Hz, and onoise_spectrum is its root times scale. Names and parts follow
+# ngspice's: HBTs (q, _ib and _ic), OSDI resistors (n, parts with spaces),
+# PSP devices (n, two parts both named _flicker) and plain resistors (r,
+# _thermal and _1overf). Lines come sorted, as print all writes them. The
+# device named in skip loses its total and keeps its parts.
+proc write_synthetic {path {scale 1.0} {skip {}}} {
+    set power 1e-16
+    set groups {
+        stage1 0.45 {{hbt q.xdut.xcore1.xarray.xce%d.qnpn13g2 1000} {psp n.xdut.xdac1.xfixed_%d.nsg13_hv_pmos 200}}
+        stage2 0.25 {{osdi n.xdut.xcore2.xr%d.nr1 800} {psp n.xdut.xdac2.xswitched_%d.nsg13_hv_pmos 200}}
+        input 0.10 {{plain r.xdut.xin.xstub.x%d.r1 400}}
+        source 0.15 {{plain rsource 1}}
+        other 0.05 {{plain r.xdut.xload1.x%d.r0 600} {plain rwire 1}}
+    }
+    set lines [list {frequency = 1.400000000000000e+11} {nf_db = 8.239087409443189e+00}]
+    lappend lines [format "onoise_spectrum = %.15e" [expr {$scale * sqrt($power)}]]
+    lappend lines {onoise_rcomp1 = 0.000000000000000e+00} {onoise_rcomp1_thermal = 0.000000000000000e+00}
+    foreach {group share kinds} $groups {
+        set count 0
+        foreach kind $kinds {
+            incr count [lindex $kind 2]
+        }
+        set value [expr {sqrt($share * $power / $count)}]
+        foreach kind $kinds {
+            lassign $kind style pattern number
+            for {set index 1} {$index <= $number} {incr index} {
+                set device onoise_[format $pattern $index]
+                if {$device ne $skip} {
+                    lappend lines [format "%s = %.15e" $device $value]
+                }
+                switch -- $style {
+                    hbt {
+                        set parts [list _ib [expr {0.6 * $value}] _ic [expr {0.8 * $value}]]
+                    }
+                    osdi {
+                        set parts [list "_body 1/f noise" 0.0 "_body thermal noise" $value \
+                            "_end 1 resistance thermal noise" 0.0]
+                    }
+                    psp {
+                        set parts [list _flicker 0.0 _flicker $value]
+                    }
+                    plain {
+                        set parts [list _1overf 0.0 _thermal $value]
+                    }
+                }
+                foreach {part part_value} $parts {
+                    lappend lines [format "%s%s = %.15e" $device $part $part_value]
+                }
+            }
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join [lsort $lines] \n]
+    close $channel
+}
+
+customMatch micro_point {near 1e-6}
+source $tool
+puts "running the share script on synthetic and written cases"
+flush stdout
+
+test noise-5.1 {a synthetic file of thousands of devices gives its shares} -body {
+    set path [file join $scratch noise_synthetic.txt]
+    write_synthetic $path
+    set figures [run_shares $path]
+    lmap name $shares {figure $figures $name}
+} -match micro_point -result {45 25 10 15 5}
+
+test noise-5.2 {every device total of the synthetic file is found} -body {
+    set path [file join $scratch noise_synthetic.txt]
+    write_synthetic $path
+    dict get [noise_shares::shares $path] count
+} -result 3203
+
+test noise-5.3 {a synthetic file less one device total fails} -body {
+    set path [file join $scratch noise_synthetic_less_one.txt]
+    write_synthetic $path 1.0 onoise_n.xdut.xcore2.xr17.nr1
+    run_shares $path
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *the 3202 device totals do not sum to the output noise (0.99975 of it)}
+
+test noise-5.4 {an output noise 2e-6 high fails the sum check} -body {
+    set path [file join $scratch noise_synthetic_high.txt]
+    write_synthetic $path [expr {1 + 2e-6}]
+    run_shares $path
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *do not sum to the output noise*}
+
+test noise-5.5 {an output noise 2e-6 low fails the sum check} -body {
+    set path [file join $scratch noise_synthetic_low.txt]
+    write_synthetic $path [expr {1 - 2e-6}]
+    run_shares $path
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *do not sum to the output noise*}
+
+test noise-5.6 {an output noise 2e-7 high passes the sum check} -body {
+    set path [file join $scratch noise_synthetic_close.txt]
+    write_synthetic $path [expr {1 + 2e-7}]
+    set figures [run_shares $path]
+    lmap name $shares {figure $figures $name}
+} -match micro_point -result {45 25 10 15 5}
+
+test noise-6.1 {a small file gives its shares} -body {
+    set figures [run_shares [file join $cases noise_parts_small.txt]]
+    lmap name $shares {figure $figures $name}
+} -match micro_point -result {50 28.125 3.125 12.5 6.25}
+
+test noise-6.2 {a line without its equals sign fails} -body {
+    run_shares [file join $cases noise_parts_no_equals.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *line 11: not NAME = NUMBER}
+
+test noise-6.3 {a value cut in its exponent fails} -body {
+    run_shares [file join $cases noise_parts_cut_exponent.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *line 14: '1.0000000000e-' is not a finite number}
+
+test noise-6.4 {a nan value fails} -body {
+    run_shares [file join $cases noise_parts_nan.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *line 23: 'nan' is not a finite number}
+
+test noise-6.5 {a file without onoise_spectrum fails} -body {
+    run_shares [file join $cases noise_parts_no_spectrum.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *has no onoise_spectrum}
+
+test noise-6.6 {an empty file fails} -body {
+    run_shares [file join $cases noise_parts_empty.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *holds no vectors}
+
+test noise-6.7 {a device total given twice fails} -body {
+    run_shares [file join $cases noise_parts_total_twice.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *gives onoise_rwire 2 times}
+
+test noise-6.8 {a missing file fails} -body {
+    run_shares [file join $scratch no_such_noise_parts.txt]
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *cannot read*}
+
+test noise-6.9 {no file named fails} -body {
+    exec [info nameofexecutable] $tool
+} -returnCodes error -match glob -result {usage: *}
 
 file delete -force $scratch
 cleanupTests

@@ -23,9 +23,13 @@ plate added the rest.
 ## Fix
 
 The CB collector and base bars now continue on Metal1, away from the emitter
-plate, to vias 1.0 um beyond them (`bus_gap` in `layout/core.tcl`); the base
-via pads sit 1.6 um from the strap; `in` and `bcb` run on Metal4, two levels
-above the straps and emitters they cross. The strap stays Metal2 at its least
-width, 4.4 um long, set by the kit cell's shared ring pitch. The nodes read
-1.369 to 1.378 fF (of which 0.92 fF is the kit cells' own), from
-`signoff run signoff/invar_dband_core.toml` on 2026-12-22, extracted layout.
+plate, to via pads 1.6 to 2.3 um from the device's centre, so 1.5 um from the
+strap. The bus that crosses the straps runs well above them: bcb on Metal4 in
+the first array, out on Metal5 since the bus redraw
+(`cb_base_path_inductance.md`). The strap stays Metal2 at its least width,
+set by the kit cell's shared ring pitch. From the CE collector bar to the CB
+emitter plate it ran 4.2 um and crossed the CB base bar. With the CB upside
+down it runs 4.6 um and crosses the CB collector bar. The nodes read 1.369 to
+1.378 fF in the first array and 1.407 to 1.422 fF now (0.92 fF of it is the
+kit cells' own). Both figures are from `signoff run
+signoff/invar_dband_core.toml` on 2026-12-22, extracted layout.
