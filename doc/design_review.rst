@@ -227,7 +227,8 @@ first cut". Figures in this table are from the full ``signoff run`` of
      - serious
      - The kick bench kicks the CB-base side of each Lb and stage 2's base at
        fast_cold, 1.2 times Lb: 0.0011 % left after 1 ns. Stage 2 alone
-       still reads mu of -0.58 at 40 GHz at fast_cold.
+       still reads mu of -0.73 near 38 GHz and mu-prime of -0.87 above
+       100 GHz at fast_cold (``doc/lb_sweep.md``).
      - Row kick_ringdown; note ``kick_oscillating_copy``; lb_sweep bench;
        ``signoff/pending`` (lb_sweep_margin).
    * - 21

@@ -126,7 +126,7 @@ close $channel
 # Draw MAG above and the least mu below
 set corner_words [join $corners " and "]
 set range_words [join $ranges " and "]
-set title "MAG and least mu against Lb, one stage from the schematic\\n$corner_words, hg $range_words, run $run"
+set title "MAG and least mu against Lb, stage 2 alone, drawn leaves extracted\\n$corner_words, hg $range_words, run $run"
 set curves_mag {}
 set curves_mu {}
 set index 0

@@ -62,3 +62,16 @@ rows. It covers what they cannot see, a loop inside the macro.
 
 With the step halved to 0.1 ps (copy with the nominal Lb, fast_cold,
 `hg = 1`), ring_pct read 0.004573 against 0.004545 at 0.2 ps.
+
+## Again on the redesigned macro
+
+The kicks now go into bcb1 and bcb2, the CB-base side of each Lb, since cbt
+(the C_B side) is close to an RF short in band. On the redesigned macro with
+the drawn leaves extracted, a copy with stage 2's Lb typed as 33 pH instead of
+3.3 pH (the planted fault tests/faults/lb2_decimal_slip.patch, applied to a
+copy outside the repository) was run with
+`signoff sim signoff/invar_dband.toml kick --corner fast_cold --samples 0`.
+In the low-power range ring_pct read 100.3 % (0.27 V left at RFOUT 1 ns after
+the last kick); in the high-gain range the transient stopped with "timestep
+too small" at 3.2 ns, during the oscillation, so the row is not measured
+there, which signoff counts as a miss. The project itself reads 0.0011 %.

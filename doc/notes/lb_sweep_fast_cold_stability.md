@@ -40,3 +40,31 @@ the base resonator, and the 40 to 50 GHz dip a change in the emitter network;
 a de-Q resistor in a bias feed is the remedy the stability budget names. These
 figures come from one stage between 50 ohm ports, so the sp bench's mu and
 mu_prime rows, with the matching networks in place, decide for the macro.
+
+## With the drawn leaves
+
+`make lb-sweep` on 2026-12-22 at commit 57c180c, with Lb at 3.3 pH, the
+155 um stub and its 3.2 kohm de-Q resistor, and cascode_core built from the
+extracted leaves with schematic wires between them, gave these least values
+(seed 1):
+
+| Corner, range | 1 to 300 GHz, at 1.0 and 1.2 times Lb | 100 to 300 GHz, mu, at 1.0 and 1.2 times Lb | 100 to 300 GHz, mu-prime, at 1.0 and 1.2 times Lb |
+|---|---|---|---|
+| fast_cold, hg = 1 | -0.867 and -1.026 | 0.867 and 0.827, at 300 GHz | -0.867 and -1.026, at 300 and 289 GHz |
+| fast_cold, hg = 0 | -0.562 and -0.794 | 0.913 and 0.883, at 300 GHz | -0.562 and -0.794, at 300 and 292 GHz |
+| slow_hot, hg = 1 | 1.039 and 1.039, near 22 GHz | 1.148 and 1.138 | 1.416 and 1.409 |
+| slow_hot, hg = 0 | 1.042 and 1.042, near 21 GHz | 1.171 and 1.164 | 1.446 and 1.441 |
+
+The low dip is still there at fast_cold: |S11| of 1.013 near 40 GHz and mu of
+-0.725 at 38 GHz at every Lb in the high-gain range, mu of 0.995 to 0.998 near
+36 GHz in the low-power range. It was not rerun without the emitter bypasses,
+so its cause above is carried over, not shown again.
+
+The dip near 150 GHz has given way to a fall that grows with Lb. At 0.01 pH mu
+and mu-prime stay at 1 or more from 100 to 300 GHz. From 1.32 pH, 0.4 times
+Lb, they do not. At the nominal Lb both cross 1 at 162 GHz (164 GHz at low
+power), and |S22| passes 1 at 254 GHz (263 GHz), so the least values sit at
+the sweep's last point and the bench cannot say how far they fall above it.
+Its cause in the drawn core is not established: no diagnostic run was made.
+The stage alone is stable to 3 times Lb at slow_hot but to no swept Lb at
+fast_cold, so the margin of 1.5 times Lb is not met. The fix is still open.

@@ -23,3 +23,8 @@ no `$`, braces, `;`, `<` or `>`. Each guard first sets its flag to 0, so a faile
 comparison leaves 0 and stops the run, and no figure is named after a constant.
 The tests run the bench with a device left out of the sums, with no input
 source and with the source at the wrong temperature, and each must fail.
+
+The device list and the share sums later moved out of the control block into
+`tools/noise_shares.tcl`, the bench's post script, because a backquoted list
+of the extracted macro's 1,600 noisy devices failed in ngspice (see
+`noise_share_list.md`). The guards on the 290 K source stay in the deck.
