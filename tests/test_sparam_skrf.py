@@ -55,28 +55,25 @@ UNILATERAL = ("least_first.s2p", "least_last.s2p", "inband_least_first.s2p",
 EDGE = 1e-9
 
 
-@pytest.fixture(scope="module")
-def ngspice_file(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ngspice")
-    shutil.copy(CASES / "active_two_port.cir", folder)
+def run_case_deck(tmp_path_factory, stem):
+    folder = tmp_path_factory.mktemp(stem)
+    shutil.copy(CASES / f"{stem}.cir", folder)
     print(f"running ngspice in {folder}")
-    run = subprocess.run(["ngspice", "-b", "active_two_port.cir"], cwd=folder,
+    run = subprocess.run(["ngspice", "-b", f"{stem}.cir"], cwd=folder,
                          capture_output=True, text=True, check=False)
-    path = folder / "active_two_port.s2p"
+    path = folder / f"{stem}.s2p"
     assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
     return path
+
+
+@pytest.fixture(scope="module")
+def ngspice_file(tmp_path_factory):
+    return run_case_deck(tmp_path_factory, "active_two_port")
 
 
 @pytest.fixture(scope="module")
 def band_ngspice_file(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("band_ngspice")
-    shutil.copy(CASES / "band_resonant_two_port.cir", folder)
-    print(f"running ngspice in {folder}")
-    run = subprocess.run(["ngspice", "-b", "band_resonant_two_port.cir"], cwd=folder,
-                         capture_output=True, text=True, check=False)
-    path = folder / "band_resonant_two_port.s2p"
-    assert run.returncode == 0 and path.exists(), run.stdout + run.stderr
-    return path
+    return run_case_deck(tmp_path_factory, "band_resonant_two_port")
 
 
 def case_path(request, name):

@@ -38,13 +38,11 @@ fT, so fast_cold sets the bound.
 
 ![MAG and least mu against Lb](lb_sweep.png)
 
-The figure and the table come from `make lb-sweep` on 2026-12-22 at commit
-57c180c, with seed 1, the nominal Lb at 3.3 pH and the 155 um stub. The three
-leaves were extracted by Magic (capacitance only), and everything else,
-including the wires between the leaves, is from the schematic. The figure's
-title still says "from the schematic", because the plot script writes that
-line whatever the run, and "dirty" in it marks uncommitted edits to other
-documents, not to the circuit, the benches or the tools. The last two columns
+The figure and the table come from `make lb-sweep` on 2026-12-22, with seed
+1, the nominal Lb at 3.3 pH and the 155 um stub; the figure's title names the
+commit it was drawn at. The three leaves were extracted by Magic (capacitance
+only), and everything else, including the wires between the leaves, is from
+the schematic. The last two columns
 are the least mu and mu-prime from 100 to 300 GHz, which you read from the
 same files with
 `tclsh tools/sparam.tcl --from 100e9 --band no FILE`. Give `--band no`:
