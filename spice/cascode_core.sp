@@ -85,9 +85,11 @@ xcdamp damp gs cap_cmim w=36u l=36u
 
 * series-resonant shunts near 140 GHz
 * The 2 pF plate is inductive at 140 GHz, so these ground the load top there.
-* One plate alone resonates too sharply to hold over the cap corners, so two
-* slightly different plates share the band.
+* One plate alone resonates too sharply to hold over the cap corners, so three
+* slightly different plates share the band; the 8.2 um one holds 150 GHz at
+* the wcs cap corner, where the other two have turned inductive.
 xcres1 vtop gs gs cap_rfcmim w=8.7u l=8.7u wfeed=4u
 xcres2 vtop gs gs cap_rfcmim w=9.3u l=9.3u wfeed=4u
+xcres3 vtop gs gs cap_rfcmim w=8.2u l=8.2u wfeed=4u
 
 .ends cascode_core
