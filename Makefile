@@ -43,7 +43,7 @@ signoff:
 
 # drawn core leaves into build/layout: Magic draws, KLayout adds EXTBlock and
 # renders build/layout/core_layout.png (copied by hand to doc/core_layout.png)
-LEAVES := hbt_array emitter_net base_cap
+LEAVES := hbt_array emitter_net base_cap coupling_cap
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 .PHONY: layout

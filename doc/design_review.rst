@@ -189,13 +189,13 @@ first cut". Figures in this table are from the full ``signoff run`` of
        ``gain_corner_spread``, ``sigma_redesign``). Most of the corner spread
        is the transistor's own (unilateral gain of 6.1 dB at slow_hot and
        12.7 dB at fast_cold at 140 GHz), so S21 still runs from 13.9 to
-       31.6 dB, and the 130 to 150 GHz spread is 6.4 to 9.0 dB.
+       32.0 dB, and the 130 to 150 GHz spread is 6.7 to 8.5 dB.
      - Rows s21_hg, s21_sigma, stretch row s21_spread (sp bench's band
        figures); ``signoff/pending`` (redesign_targets).
    * - 16
      - Sigma judged at tt only; 1.20 dB at fast_cold.
      - serious
-     - The lock judges every corner. 0.27, 0.26, 0.24, 0.35 and 0.30 dB at
+     - The lock judges every corner. 0.29, 0.28, 0.27, 0.33 and 0.30 dB at
        tt, slow_cold, slow_hot, fast_cold and fast_hot.
      - Row s21_sigma, 40 samples at every corner.
    * - 17
@@ -212,13 +212,13 @@ first cut". Figures in this table are from the full ``signoff run`` of
      - Every block's ground pin is vss. Each stage returns to the plane
        through 0.5 pH, each emitter network through its own 0.5 pH (note
        ``ground_return``). With every return doubled, mu at 300 GHz reads
-       0.984 at fast_cold.
+       0.988 at fast_cold.
      - Rows mu_ground, mu_prime_ground, and the in-band rows at
        gnd_scale 1 and 2; the first two in ``signoff/pending``.
    * - 19
      - Noise figure 8.96 dB at slow_hot, 0.04 dB from the limit.
      - serious
-     - Input stub set towards stage 1's noise optimum, 8.89 dB; the
+     - Input stub set towards stage 1's noise optimum, 8.88 dB; the
        0.5 dB margin is not reached (note ``noise_drawn_core``).
      - Row nf_hg; ``signoff/pending`` (redesign_targets).
    * - 20
@@ -226,7 +226,7 @@ first cut". Figures in this table are from the full ``signoff run`` of
        near 44 GHz.
      - serious
      - The kick bench kicks the CB-base side of each Lb and stage 2's base at
-       fast_cold, 1.2 times Lb: 0.0011 % left after 1 ns. Stage 2 alone
+       fast_cold, 1.2 times Lb: 0.0011 % left after 1 ns (0.5 mA, 3 ps kicks). Stage 2 alone
        still reads mu of -0.73 near 38 GHz and mu-prime of -0.87 above
        100 GHz at fast_cold (``doc/lb_sweep.md``).
      - Row kick_ringdown; note ``kick_oscillating_copy``; lb_sweep bench;
@@ -239,8 +239,11 @@ first cut". Figures in this table are from the full ``signoff run`` of
    * - 22
      - Cc is never extracted.
      - minor
-     - Not done: Cc stays a cap_cmim at the top level.
-     - ``signoff/pending`` (cc_leaf).
+     - Cc is its own drawn leaf, coupling_cap, extracted in every bench; its
+       feed stays a 6 pH estimate at the top level until the placement is
+       drawn.
+     - Row coupling_cap in ``signoff/invar_dband_core.toml``;
+       ``signoff/pending`` (core_floorplan).
    * - 23
      - Small bench gaps: coupling judged at 140 GHz only, figures not in
        CI's log, IREF at 0.83 V at slow_cold, a last line without a line end,
@@ -250,8 +253,8 @@ first cut". Figures in this table are from the full ``signoff run`` of
        configuration's table; the README states IREF's range (0.82 to
        1.19 V); the Touchstone reader accepts a complete last line and
        reads past a noise-parameter block.
-     - ``tests/sparam.test``; row load_top_coupling (in
-       ``signoff/pending``).
+     - ``tests/sparam.test``; row load_top_coupling, 7.34 % worst (slow_cold)
+       after a third series-resonant plate (note ``load_top_slow_corners``).
 
 Review of the redesign
 ----------------------
@@ -313,8 +316,9 @@ fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
    * - 7
      - Cc undrawn.
      - minor
-     - Open.
-     - ``signoff/pending`` (cc_leaf).
+     - Fixed: Cc is the drawn leaf coupling_cap; Lload1 went from 88 to 87 um
+       for the 2 fF that its extraction adds.
+     - Row coupling_cap (core configuration); every macro row.
    * - 8
      - CB units pass vce_max from -24 dBm; the pending row quoted older
        figures.
@@ -324,8 +328,8 @@ fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
    * - 9
      - load_top_coupling misses at slow_cold (12.49 %), not fast_cold.
      - minor
-     - Pending row updated.
-     - Row load_top_coupling, in ``signoff/pending``.
+     - Fixed: a third plate of 8.2 um at each load top, 7.34 % worst.
+     - Row load_top_coupling.
    * - 10
      - The kick bench kicked cbt, the C_B side of Lb, close to an RF short.
      - minor

@@ -1,10 +1,10 @@
 # Cascode stage leaf cells in Magic
 #
-# Draws hbt_array, emitter_net and base_cap into build/layout/, one GDS each,
-# with every cell's lower-left corner at the origin. Run from the project's
-# root by `make layout`. npn13G2 is the kit's fixed cell, read with
-# `gds readonly true`; rppd and cap_rfcmim come from the kit's Magic
-# generators. Sizes are in um.
+# Draws hbt_array, emitter_net, base_cap and coupling_cap into build/layout/,
+# one GDS each, with every cell's lower-left corner at the origin. Run from
+# the project's root by `make layout`. npn13G2 is the kit's fixed cell, read
+# with `gds readonly true`; rppd, cap_rfcmim and cap_cmim come from the kit's
+# Magic generators. Sizes are in um.
 
 # Set the stage's sizes
 # strap_w: least Metal2, as the CE-CB node's capacitance is budgeted.
@@ -20,6 +20,8 @@
 # tv2_cut, tv2_sur: one TopVia2 and the TopMetal enclosure round it.
 # bcb_lift: bcb's TopVia1 this far up its pads, away from out.
 # pin_w: width of the in and bcb pins.
+# cc_side: Cc's plate, the schematic's 4.17 um (26 fF).
+# cc_stub: Cc's pin stubs beyond its Metal5, short for little feed inductance.
 set size [dict create \
     n_ce      4    \
     strap_w   0.2  \
@@ -44,6 +46,8 @@ set size [dict create \
     cb_side   10.0 \
     cb_wfeed  8.0  \
     cb_ret_w  8.0  \
+    cc_side   4.17 \
+    cc_stub   1.0  \
 ]
 
 # Measure the kit's npn13G2 about its origin
@@ -125,6 +129,7 @@ dict with gen {}
 device rppd_re rppd w $re_w l $re_l bar 0
 device rfcmim_ce cap_rfcmim w $ce_side l $ce_side tconnect 0 bconnect 0
 device rfcmim_cb cap_rfcmim w $cb_side l $cb_side nx 2 ny 2 tconnect 0 bconnect 0
+device cmim_cc cap_cmim w $cc_side l $cc_side
 set rp_hy [expr {$re_l / 2.0 + $rp_psd}]
 
 #---------------------------------------------------------------------------
@@ -355,6 +360,29 @@ foreach {x1 y1 x2 y2} [list $a $lo $b $lo_in  $a $hi_in $b $hi  $lo $a $lo_in $b
 pin cbt m7 [expr {$c0 - $hf}] [expr {$c0 - $hf}] [expr {$c0 + $hf}] [expr {$c0 + $hf}]
 pin vss m1 [expr {$b + 0.3}] $lo [expr {$b + 1.3}] [expr {$lo + 0.5}]
 gds write $out_dir/base_cap.gds
+
+#---------------------------------------------------------------------------
+# coupling_cap: Cc, top plate out to a at the left, bottom plate to b at the right
+#---------------------------------------------------------------------------
+load coupling_cap -silent
+set cc_m5 [expr {$cc_side / 2.0 + $m5_sur}]
+set cc_top [expr {$cc_side / 2.0 - $top_in}]
+set cc_x [expr {$cc_stub + $cc_m5}]
+set cc_y $cc_m5
+place cmim_cc $cc_x $cc_y
+set cc_y1 [expr {$cc_y - $cc_top}]
+set cc_y2 [expr {$cc_y + $cc_top}]
+set cc_right [expr {$cc_x + $cc_m5 + $cc_stub}]
+
+# Run the top plate out past the bottom plate
+# Only the stub's first 0.8 um lies over Metal5, which adds little to Cc.
+rect m6 0 $cc_y1 [expr {$cc_x - $cc_top}] $cc_y2
+# Run the bottom plate out the other side
+rect m5 [expr {$cc_x + $cc_m5}] $cc_y1 $cc_right $cc_y2
+
+pin a m6 0 $cc_y1 0.5 $cc_y2
+pin b m5 [expr {$cc_right - 0.5}] $cc_y1 $cc_right $cc_y2
+gds write $out_dir/coupling_cap.gds
 
 } err]
 if {$failed} {

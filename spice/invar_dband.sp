@@ -18,17 +18,17 @@ xcore1 b1 c1 bcb1 cbt1 top1 vcc ib1 vss cascode_core
 xlb1 bcb1 cbt1 lumped_l l={2.9p*lb_scale} q=20
 
 * load stub, shunt arm of the interstage L-section
-* 88 um at 50 ohm, about 29 pH; with Cc it sets the response's peak near
+* 87 um at 50 ohm, about 29 pH; with Cc it sets the response's peak near
 * 140 GHz at the fast corners, whose peak is the sharpest, and near 132 GHz at
 * the slow ones, so that no corner's mismatch slides 140 GHz down a steep skirt
-xload1 c1 top1 vss lumped_line len=88 z0=50 q=30
+xload1 c1 top1 vss lumped_line len=87 z0=50 q=30
 
 * coupling capacitor, series arm of the interstage L-section
 * A cap_rfcmim is at least 7 um square (74 fF, 8 pH), far above the 26 fF that
-* lifts stage 2's input to stage 1's load line, so Cc is a small cap_cmim with
-* its feed inductance added as an estimated wire load (6 pH, from the
-* cap_rfcmim feed formula at 3 um).
-xcc c1 ccf cap_cmim w=4.17u l=4.17u
+* lifts stage 2's input to stage 1's load line, so Cc is a small cap_cmim, drawn
+* as its own leaf, with its feed inductance added as an estimated wire load
+* (6 pH, from the cap_rfcmim feed formula at 3 um).
+xcc c1 ccf coupling_cap
 xccfeed ccf b2 lumped_l l=6p q=30
 
 * stage 2 and its bias

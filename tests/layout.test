@@ -198,5 +198,17 @@ test base-bench-no-cell {the bench fails without its cell} -body {
     run_deck [leaf_deck base_cap.sp base_cap {} node_cap_known.spice]
 } -returnCodes error -match glob -result {*unknown subckt*}
 
+test coupling-bench-known {capacitance between the pins and from each to ground} -body {
+    figures [run_deck [leaf_deck coupling_cap.sp coupling_cap {cab=26f ca=2f cb=5f} coupling_networks.sp]] {cab_ff ca_ff cb_ff}
+} -match milli -result {26.0 2.0 5.0}
+
+test coupling-bench-swapped {the pins' grounds swapped, the figures follow} -body {
+    figures [run_deck [leaf_deck coupling_cap.sp coupling_cap {cab=13f ca=5f cb=2f} coupling_networks.sp]] {cab_ff ca_ff cb_ff}
+} -match milli -result {13.0 5.0 2.0}
+
+test coupling-bench-no-cell {the bench fails without its cell} -body {
+    run_deck [leaf_deck coupling_cap.sp coupling_cap {} node_cap_known.spice]
+} -returnCodes error -match glob -result {*unknown subckt*}
+
 file delete -force $scratch
 cleanupTests

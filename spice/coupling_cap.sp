@@ -1,0 +1,9 @@
+* coupling_cap, the interstage coupling capacitor Cc
+
+* a is the top plate, towards stage 1's collector c1; b the bottom plate,
+* towards stage 2's base
+.subckt coupling_cap a b
+
+xcc a b cap_cmim w=4.17u l=4.17u $ about 26 fF, -j44 ohm at 140 GHz: the series arm of the interstage L-section into stage 2's base
+
+.ends coupling_cap

@@ -21,7 +21,56 @@ range for imaging or the low-power range for standby scanning.
 
 ## Results
 
-RESULTS_TABLE
+The table below is `build/signoff/invar_dband/spec/table.md` from
+`signoff run signoff/invar_dband.toml` in CI's script (`.ci/run`, a fresh
+clone, 2026-12-22), at the five corners of the specification (tt; ss at 1.9 V
+and -20 C or 85 C; ff at 2.1 V and -20 C or 85 C). In every figure the three
+drawn leaves of each stage (hbt_array, emitter_net, base_cap) are their
+extracted netlists, capacitance only; the wires between them, Lb, the loads,
+Cc, the matching networks and the bias DACs are schematic, with the wires
+modelled at planned lengths. signoff labels such a mixed run "on the
+schematic". The model row waits for the model, and the rows not met stand in
+`signoff/pending` with their best figures.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 23.48 | dB | tt hg=1 | 23.48 | 23.48 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.832 | dB | slow_hot hg=1 | 13.832 | 31.947 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 13.864 | dB | slow_hot hg=1 | 13.864 | 31.956 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.8848 | dB | slow_hot hg=1 | 4.3556 | 8.8848 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -9.2177 | dB | fast_cold hg=1 | -15.032 | -9.2177 | met on the schematic |
+| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
+| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 10.493 | dB | slow_hot hg=0 | 10.493 | 28.316 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.3304 | dB | fast_cold hg=1, sigma of 40 samples | 0.26551 | 0.3304 | met on the schematic |
+| DC power, high-gain range, typical corner, from transient | at most 42 | 30.175 | mW | tt hg=1 | 30.175 | 30.175 | met on the schematic |
+| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.082174 | % | slow_hot hg=1 | 0 | 0.082174 | met on the schematic |
+| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1343 | dB | tt hg=1 | 6.1343 | 6.1343 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.973 | dBm | tt hg=1 | -21.973 | -21.973 | met on the schematic (stretch) |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.3426 | % | slow_cold hg=0 | 4.0243 | 7.3426 | met on the schematic |
+| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001133 | % | fast_cold hg=0 lb_scale=1.2 | 0.001121 | 0.001133 | met on the schematic |
+| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.066 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.066 | 1.1619 | missed on the schematic |
+| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.2078 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.2078 | 2.5811 | met on the schematic |
+| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.5055 | dB | fast_cold hg=1 | 6.7387 | 8.5055 | missed on the schematic (stretch) |
+| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.98778 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.98778 | 1.004 | missed on the schematic |
+| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.75247 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.75247 | 1.004 | missed on the schematic |
+
+The same run's power bench gives the bias points below in the high-gain range
+(volts; the collector-emitter voltage of the first CE and CB unit of stage 1,
+the DAC output that feeds the mirror reference, and the IREF1 pin).
+
+| Corner | VCE of CE | VCE of CB | DAC output | IREF1 pin | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 0.876 | 1.044 | 0.973 | 1.003 | 30.2 |
+| slow_cold | 0.715 | 1.104 | 1.036 | 0.824 | 28.3 |
+| slow_hot | 0.765 | 1.047 | 0.989 | 0.879 | 28.3 |
+| fast_cold | 0.966 | 1.061 | 0.973 | 1.140 | 32.1 |
+| fast_hot | 1.039 | 0.981 | 0.901 | 1.194 | 32.4 |
+
+The low-power range draws 14.4 to 16.7 mW. The sigma of S21 over 40
+fixed-seed samples is 0.29 dB at tt, 0.28 at slow_cold, 0.27 at slow_hot,
+0.33 at fast_cold and 0.30 at fast_hot.
 
 ## Pins
 
@@ -41,18 +90,20 @@ RESULTS_TABLE
 | hbt_array | `spice/hbt_array.sp`, drawn | four CE and four CB npn13G2 (Nx=1, 1.5 mA each) with the mirror reference at the row's centre (CE CE REF CE CE), each CB above its CE; CB bases and CE bases on TopMetal1 buses fed at the centre |
 | emitter_net | `spice/emitter_net.sp`, drawn | one emitter's R_E of 33 ohm (rppd) and its 9 um cap_rfcmim bypass |
 | base_cap | `spice/base_cap.sp`, drawn | C_B, four 10 um cap_rfcmim fed from one central point |
+| coupling_cap | `spice/coupling_cap.sp`, drawn | Cc, one 4.17 um cap_cmim (about 26 fF) with short stubs to its two edges |
 | cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line or via-stack inductance for each bus, emitter feed and ground return; CB-base divider at 0.93 of VCC, R_B and four copies of it in the reference's base path (N = 4), own VCC branch, damped 2 pF and series-resonant decoupling at the load top |
 | bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, 1.5 mA out of 50 uA in the high-gain range and half of it in the low-power range, thick-oxide RANGE buffer |
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | microstrip as eight pi sections, with its length, impedance and Q |
 | match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads, stubs, series lines and DC blocks |
-| invar_dband | `spice/invar_dband.sp` | the macro: the blocks above, Lb1 (2.9 pH), Lb2 (3.3 pH), Lload1 (87 um), Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and Cc (4.17 um cap_cmim) |
+| invar_dband | `spice/invar_dband.sp` | the macro: the blocks above, Lb1 (2.9 pH), Lb2 (3.3 pH), Lload1 (87 um), Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and coupling_cap with a 6 pH estimate for its feed |
 
-The three drawn leaves are made by `layout/core.tcl` in Magic (`make layout`),
-from the kit's npn13G2 cells and its rppd and cap_rfcmim generators, and
-`signoff/invar_dband_core.toml` holds them to DRC, LVS and one row each:
-the CE-CB node's wiring capacitance, the emitter bypass's resonance and C_B's
-feed inductance. In the macro's configuration every bench simulates their
+The four drawn leaves are made by `layout/core.tcl` in Magic (`make layout`),
+from the kit's npn13G2 cells and its rppd, cap_rfcmim and cap_cmim
+generators, and `signoff/invar_dband_core.toml` holds them to DRC, LVS and one
+row each: the CE-CB node's wiring capacitance, the emitter bypass's
+resonance, C_B's feed inductance and Cc's capacitance. A planted slip in the
+script (`tests/faults/reference_pads_loop.patch`) must fail its LVS. In the macro's configuration every bench simulates their
 extracted netlists (capacitance only). The wires between them are not drawn
 yet: cascode_core carries them as lumped lines of planned length, and the
 placement of a stage is an open item. `doc/core_layout.png` shows the leaves.
@@ -138,9 +189,8 @@ and compares MAG with scikit-rf's `max_gain`.
 `signoff/pending` lists every row not met yet with its best figure, and every
 part of the specification not built yet: the real-number model and its
 planted fault, the datasheet, the stage's placement and the wires that it will
-fix (Lb and the emitter feeds), Cc as a drawn cell, the stability rows with
-the ground return doubled, the in-band mu margin, the coupling between the
-load tops at slow_cold, and the targets that the redesign set itself but did
+fix (Lb, the emitter feeds and Cc's feed), the stability rows with the ground
+return doubled, the in-band mu margin, and the targets that the redesign set itself but did
 not reach. `doc/crossings.md` gives the runs at the crossings of the corners.
 Design failures met on the way are in `doc/notes/`, and
 `doc/design_review.rst` keeps the review findings with the run that covers

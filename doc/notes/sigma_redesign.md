@@ -32,8 +32,10 @@ skirt.
 
 ## Result
 
-The full sign-off run of 2026-12-22 (leaves extracted) reads sigma of 0.27 dB
-(tt), 0.26 (slow_cold), 0.24 (slow_hot), 0.35 (fast_cold) and 0.30 (fast_hot)
-against 0.4 dB, and S21 at slow_hot of 13.90 dB against 13. The gain margin at
-slow_hot is 0.9 dB, short of the 2.5 dB the plan asked for before drawing, and
-the response is still 6 to 9 dB from flat across 130 to 150 GHz.
+CI's sign-off run of 2026-12-22 (leaves extracted, the third load-top plate
+in place and Lload1 at 88 um) reads sigma of 0.29 dB (tt), 0.28 (slow_cold),
+0.27 (slow_hot), 0.33 (fast_cold) and 0.30 (fast_hot) against 0.4 dB, and S21
+at slow_hot of 13.86 dB against 13. Lload1 at 89 um gave 0.31 dB worst but
+13.72 dB; at 87 um, 0.38 dB and 14.00 dB. The gain margin at slow_hot is
+0.86 dB, short of the 2.5 dB the plan asked for before drawing, and the
+response is still 6.7 to 8.5 dB from flat across 130 to 150 GHz.
