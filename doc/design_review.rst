@@ -168,8 +168,8 @@ Review of the first cut
 -----------------------
 
 Findings 15 to 23 of *invar-dband design review*, section "Review of the
-first cut". Figures in this table are from the full ``signoff run`` of
-2026-12-22, with the drawn leaves extracted, unless a row says otherwise.
+first cut". Figures in this table are from CI's ``signoff run`` of commit e15c9c4
+(2026-12-22), with the drawn leaves extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -188,14 +188,14 @@ first cut". Figures in this table are from the full ``signoff run`` of
        140 to 142 GHz and the slow ones near 132 GHz (notes
        ``gain_corner_spread``, ``sigma_redesign``). Most of the corner spread
        is the transistor's own (unilateral gain of 6.1 dB at slow_hot and
-       12.7 dB at fast_cold at 140 GHz), so S21 still runs from 13.9 to
-       32.0 dB, and the 130 to 150 GHz spread is 6.7 to 8.5 dB.
+       12.7 dB at fast_cold at 140 GHz), so S21 still runs from 13.7 to
+       32.0 dB, and the 130 to 150 GHz spread is up to 8.2 dB.
      - Rows s21_hg, s21_sigma, stretch row s21_spread (sp bench's band
        figures); ``signoff/pending`` (redesign_targets).
    * - 16
      - Sigma judged at tt only; 1.20 dB at fast_cold.
      - serious
-     - The lock judges every corner. 0.29, 0.28, 0.27, 0.33 and 0.30 dB at
+     - The lock judges every corner. 0.30, 0.28, 0.27, 0.30 and 0.29 dB at
        tt, slow_cold, slow_hot, fast_cold and fast_hot.
      - Row s21_sigma, 40 samples at every corner.
    * - 17
@@ -212,13 +212,13 @@ first cut". Figures in this table are from the full ``signoff run`` of
      - Every block's ground pin is vss. Each stage returns to the plane
        through 0.5 pH, each emitter network through its own 0.5 pH (note
        ``ground_return``). With every return doubled, mu at 300 GHz reads
-       0.988 at fast_cold.
+       0.983 at fast_cold.
      - Rows mu_ground, mu_prime_ground, and the in-band rows at
        gnd_scale 1 and 2; the first two in ``signoff/pending``.
    * - 19
      - Noise figure 8.96 dB at slow_hot, 0.04 dB from the limit.
      - serious
-     - Input stub set towards stage 1's noise optimum, 8.88 dB; the
+     - Input stub set towards stage 1's noise optimum, 8.89 dB; the
        0.5 dB margin is not reached (note ``noise_drawn_core``).
      - Row nf_hg; ``signoff/pending`` (redesign_targets).
    * - 20
@@ -253,7 +253,7 @@ first cut". Figures in this table are from the full ``signoff run`` of
        configuration's table; the README states IREF's range (0.82 to
        1.19 V); the Touchstone reader accepts a complete last line and
        reads past a noise-parameter block.
-     - ``tests/sparam.test``; row load_top_coupling, 7.34 % worst (slow_cold)
+     - ``tests/sparam.test``; row load_top_coupling, 7.33 % worst (slow_cold)
        after a third series-resonant plate (note ``load_top_slow_corners``).
 
 Review of the redesign

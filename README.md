@@ -23,38 +23,38 @@ range for imaging or the low-power range for standby scanning.
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
 `signoff run signoff/invar_dband.toml` in CI's script (`.ci/run`, a fresh
-clone, 2026-12-22), at the five corners of the specification (tt; ss at 1.9 V
-and -20 C or 85 C; ff at 2.1 V and -20 C or 85 C). In every figure the three
-drawn leaves of each stage (hbt_array, emitter_net, base_cap) are their
-extracted netlists, capacitance only; the wires between them, Lb, the loads,
-Cc, the matching networks and the bias DACs are schematic, with the wires
+clone of commit e15c9c4, 2026-12-22), at the five corners of the specification (tt; ss at 1.9 V
+and -20 C or 85 C; ff at 2.1 V and -20 C or 85 C). In every figure the four
+drawn leaves (hbt_array, emitter_net and base_cap in each stage, and
+coupling_cap) are their extracted netlists, capacitance only. The wires between
+them, Lb, the loads, the matching networks and the bias DACs are schematic, with the wires
 modelled at planned lengths. signoff labels such a mixed run "on the
 schematic". The model row waits for the model, and the rows not met stand in
 `signoff/pending` with their best figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 23.48 | dB | tt hg=1 | 23.48 | 23.48 | met on the schematic |
-| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.832 | dB | slow_hot hg=1 | 13.832 | 31.947 | met on the schematic |
-| S21 at 140 GHz, high-gain range | at least 13 | 13.864 | dB | slow_hot hg=1 | 13.864 | 31.956 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.8848 | dB | slow_hot hg=1 | 4.3556 | 8.8848 | met on the schematic |
-| S11 at 140 GHz, high-gain range | at most -8 | -9.2177 | dB | fast_cold hg=1 | -15.032 | -9.2177 | met on the schematic |
-| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 23.292 | dB | tt hg=1 | 23.292 | 23.292 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.696 | dB | slow_hot hg=1 | 13.696 | 31.959 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 13.727 | dB | slow_hot hg=1 | 13.727 | 31.97 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.8914 | dB | slow_hot hg=1 | 4.3516 | 8.8914 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -9.5636 | dB | fast_cold hg=1 | -15.155 | -9.5636 | met on the schematic |
+| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0026 |  | fast_cold hg=1 lb_scale=1.2 | 1.0026 | 1.004 | met on the schematic |
 | Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
-| S21 at 140 GHz, low-power range | at least 9 | 10.493 | dB | slow_hot hg=0 | 10.493 | 28.316 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.3304 | dB | fast_cold hg=1, sigma of 40 samples | 0.26551 | 0.3304 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 10.362 | dB | slow_hot hg=0 | 10.362 | 28.436 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.29838 | dB | fast_cold hg=1, sigma of 40 samples | 0.26886 | 0.29838 | met on the schematic |
 | DC power, high-gain range, typical corner, from transient | at most 42 | 30.175 | mW | tt hg=1 | 30.175 | 30.175 | met on the schematic |
 | Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.082174 | % | slow_hot hg=1 | 0 | 0.082174 | met on the schematic |
 | Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1343 | dB | tt hg=1 | 6.1343 | 6.1343 | met on the schematic (stretch) |
-| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.973 | dBm | tt hg=1 | -21.973 | -21.973 | met on the schematic (stretch) |
-| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.3426 | % | slow_cold hg=0 | 4.0243 | 7.3426 | met on the schematic |
-| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001133 | % | fast_cold hg=0 lb_scale=1.2 | 0.001121 | 0.001133 | met on the schematic |
-| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.066 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.066 | 1.1619 | missed on the schematic |
-| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.2078 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.2078 | 2.5811 | met on the schematic |
-| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.5055 | dB | fast_cold hg=1 | 6.7387 | 8.5055 | missed on the schematic (stretch) |
-| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.98778 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.98778 | 1.004 | missed on the schematic |
-| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.75247 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.75247 | 1.004 | missed on the schematic |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1321 | dB | tt hg=1 | 6.1321 | 6.1321 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.775 | dBm | tt hg=1 | -21.775 | -21.775 | met on the schematic (stretch) |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.3303 | % | slow_cold hg=0 | 4.0172 | 7.3303 | met on the schematic |
+| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001132 | % | fast_cold hg=0 lb_scale=1.2 | 0.001117 | 0.001132 | met on the schematic |
+| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0658 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0658 | 1.1619 | missed on the schematic |
+| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.2079 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.2079 | 2.5846 | met on the schematic |
+| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.2429 | dB | fast_cold hg=1 | 6.9247 | 8.2429 | missed on the schematic (stretch) |
+| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.98314 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.98314 | 1.004 | missed on the schematic |
+| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.59822 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.59822 | 1.004 | missed on the schematic |
 
 The same run's power bench gives the bias points below in the high-gain range
 (volts; the collector-emitter voltage of the first CE and CB unit of stage 1,
@@ -69,8 +69,10 @@ the DAC output that feeds the mirror reference, and the IREF1 pin).
 | fast_hot | 1.039 | 0.981 | 0.901 | 1.194 | 32.4 |
 
 The low-power range draws 14.4 to 16.7 mW. The sigma of S21 over 40
-fixed-seed samples is 0.29 dB at tt, 0.28 at slow_cold, 0.27 at slow_hot,
-0.33 at fast_cold and 0.30 at fast_hot.
+fixed-seed samples is 0.30 dB at tt, 0.28 at slow_cold, 0.27 at slow_hot,
+0.30 at fast_cold and 0.29 at fast_hot. The locked mu row holds by a thin margin:
+its least value, 1.0026, now falls near 300 GHz at fast_cold with Lb at 1.2
+times, the output resonance that fails the rows with the ground return doubled.
 
 ## Pins
 

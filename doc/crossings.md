@@ -109,9 +109,10 @@ to 1.5 us) to the last printed digit, so its ripple reads 0.
 
 Commit 200a004 added a third series-resonant plate at each load top and retuned
 Lload1 after the runs above. The sp, noise and coupling cases were run again on
-the working tree of 23:24 UTC (commit c86c2fb with work not yet committed),
-with the same corners and the same patched hbt_array netlist made afresh from
-that tree's layout. Tone, power and kick were not run again.
+commit c86c2fb (its `spice/` and `benches/`; the Magic script already drew the
+Cc leaf, which that circuit does not use), with the same corners and the same
+patched hbt_array netlist made afresh from that tree's layout. Tone, power and
+kick were run in the high-gain range only.
 
 | Corner | S21 hg (dB) | S21 lp (dB) | S11 (dB) | mu | mu' | mu in band | mu' in band | mu, Lb 0.8 and 1.2 | mu', Lb 0.8 and 1.2 | NF (dB) | top coupling (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -126,9 +127,23 @@ that tree's layout. Tone, power and kick were not run again.
 | fast_cold, excess phase on | 33.467 | 30.015 | -8.5708 | **0.93344** | **-1.5673** | **0.93344** | **-1.5673** | **0.88406** | **-1.5941** | 4.3012 | 6.1774 |
 | fast_hot, excess phase on | 29.74 | 25.629 | -11.332 | **0.96191** | **-1.5952** | **0.96191** | **-1.5952** | **0.91613** | **-1.5925** | 5.8197 | 4.2466 |
 
+| Corner | tone gain (dB) | power hg (mW) | ripple hg (%) | ring_pct hg (%) |
+|---|---|---|---|---|
+| Limit | >= 13 | <= 42 | <= 1 | <= 1 |
+| ss_bcs | 14.975 | 28.372 | 0.08 | 0.0014 |
+| ff_wcs | 31.058 | 31.978 | 0.0002 | 0.0019 |
+| ff_hot_low | 27.677 | 28.892 | 0.0062 | 0.0013 |
+| ss_cold_high | 19.741 | 31.559 | 0.0026 | 0.0021 |
+| tt, excess phase on | 25.392 | 30.175 | 0.0042 | 0.0014 |
+| slow_cold, excess phase on | 21.219 | 28.29 | 0.0017 | 0.0019 |
+| slow_hot, excess phase on | 16.176 | 28.255 | 0.082 | 0.0022 |
+| fast_cold, excess phase on | 33.456 | 32.112 | 0.0002 | 0.0099 |
+| fast_hot, excess phase on | 29.717 | 32.429 | 0.003 | 0.0011 |
+
 On this circuit the noise figure at ss_bcs is met, by 0.014 dB, and the top
-coupling is met at every crossing. The stability misses near 300 GHz and the
-in-band margin remain.
+coupling is met at every crossing. Tone gain, ripple and ring-down are met at
+every corner, and the supply power is unchanged. The stability misses near 300
+GHz and the in-band margin remain.
 
 ## What misses
 
@@ -169,8 +184,10 @@ nominal, a case the S11 row does not judge).
 
 ## Not run
 
-Tone, power and kick were not run again on the newer circuit. The crossings ran
-no mismatch samples, no doubled ground return, no p1db or lb_sweep bench, and
-tone and noise in the high-gain range only. The least mu over Lb 0.8 and 1.2
-times nominal was not run with the excess phase off at the sign-off corners,
-which the sign-off run covers.
+On the newer circuit, tone, power and kick ran in the high-gain range only. The
+crossings ran no mismatch samples, no doubled ground return, no p1db or
+lb_sweep bench, and tone and noise in the high-gain range only. The least mu
+over Lb 0.8 and 1.2 times nominal was not run with the excess phase off at the
+sign-off corners, which the sign-off run covers. Commit e15c9c4 (Lload1 at 87
+um, Cc drawn as its own leaf) came after these runs and has not been run at the
+crossings.

@@ -24,5 +24,6 @@ A third, smaller plate. Coupling bench, five corners, both ranges:
 | and 8.0 um | 8.61 % | slow_cold, low power |
 | and 8.2 um (kept) | 7.34 % | slow_cold, low power |
 
-The extra plate moved the interstage a little; Lload1 went from 87 to 88 um
-to keep S21's sigma at every corner under 0.33 dB.
+The extra plate moved the interstage a little, and Lload1 was retuned with it
+(see the note on S21's sigma with the drawn leaves). CI's run of commit
+e15c9c4 reads 7.33 % worst.

@@ -26,8 +26,8 @@ Each is a scratch run of the noise and sp benches' circuits, leaves extracted:
 | 24 um emitter feeds instead of 16 um | +0.03 | | |
 
 The stub trades noise for S11 at fast_cold, and the 6.5 um block is below the
-smallest cap_rfcmim. With the third load-top plate, CI's sign-off run reads 8.88 dB at slow_hot:
-the kept 81 um leaves 0.12 dB of margin, short of the
+smallest cap_rfcmim. CI's sign-off run of commit e15c9c4 reads 8.89 dB at slow_hot: the kept
+81 um leaves 0.11 dB of margin, short of the
 0.5 dB that the plan asked for before drawing. A larger cut needs stage 1
 itself: the CE-CB node resonated by a short line, or a stage 1 of its own with
 more units.

@@ -32,10 +32,11 @@ skirt.
 
 ## Result
 
-CI's sign-off run of 2026-12-22 (leaves extracted, the third load-top plate
-in place and Lload1 at 88 um) reads sigma of 0.29 dB (tt), 0.28 (slow_cold),
-0.27 (slow_hot), 0.33 (fast_cold) and 0.30 (fast_hot) against 0.4 dB, and S21
-at slow_hot of 13.86 dB against 13. Lload1 at 89 um gave 0.31 dB worst but
-13.72 dB; at 87 um, 0.38 dB and 14.00 dB. The gain margin at slow_hot is
-0.86 dB, short of the 2.5 dB the plan asked for before drawing, and the
-response is still 6.7 to 8.5 dB from flat across 130 to 150 GHz.
+With the third load-top plate, Lload1 at 88 um read 0.33 dB worst and 13.86 dB
+at slow_hot, 89 um 0.31 dB and 13.72 dB, 87 um 0.38 dB and 14.00 dB. Drawing Cc
+as its own leaf added about 2 fF and moved the tuning down, so Lload1 went
+back to 87 um. CI's sign-off run of commit e15c9c4 (leaves and Cc extracted)
+reads sigma of 0.30 dB (tt), 0.28 (slow_cold), 0.27 (slow_hot), 0.30
+(fast_cold) and 0.29 (fast_hot) against 0.4 dB, and S21 at slow_hot of
+13.73 dB against 13. The gain margin at slow_hot is 0.73 dB, short of the 2.5 dB the plan asked for before drawing, and the
+response is still up to 8.2 dB from flat across 130 to 150 GHz.
