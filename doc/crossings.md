@@ -17,7 +17,7 @@ cascode stage, and `coupling_cap`) are the netlists that signoff extracts from
 that GDS, capacitance only. The wires between them, Lb, Lload and the matching
 networks are the lumped models of `cascode_core` and `invar_dband`, and
 `bias_dac`, `lumped_l` and `lumped_line` are schematics. No mismatch sample was
-run, and the ground return is as drawn (gnd_scale = 1).
+run, and the ground returns are at their planned values (gnd_scale = 1).
 
 The four crossing corners are below. MOS is the sg13_hv corner of the bias DAC,
 HBT that of npn13G2.
