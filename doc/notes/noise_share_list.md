@@ -5,8 +5,8 @@
 With the drawn core's extracted netlists in the macro, every noise run stopped
 with "the device totals do not sum to the output noise", so nf_db was never
 printed or judged. ngspice's log held "set: too many args" and
-"Error: sources: no such variable" (the lead's slow_hot run, 1,627 device
-totals). The schematic, with 632 device totals, still ran.
+"Error: sources: no such variable" (a slow_hot run of the macro with the
+leaves extracted, 1,627 device totals). The schematic, with 632 device totals, still ran.
 
 ## Cause
 
@@ -24,7 +24,7 @@ noise_parts.txt`, prints nf_db before it, and writes 16 digits (`set numdgt =
 it finds the device totals by the same rule, sums their squares by instance
 prefix, checks them against onoise_spectrum squared to 1e-6, and exits
 non-zero on a missing or garbled file, a missing onoise_spectrum or a sum that
-does not agree. On a copy of the lead's failing run (its deck with the new
+does not agree. On a copy of that failing run (its deck with the new
 ending, ngspice run by hand) the script found 1,627 device totals summing to
 the output noise within 2e-15. The tests run it on a synthetic file of 3,203
 devices with known shares, and with one device total left out, which must
