@@ -89,14 +89,19 @@ proc sparam::max_gain_db {point} {
     expr {10.0 * log10(max([max_gain $point], $floor))}
 }
 
+# True where a frequency lies outside a band, edges kept within the tolerance
+proc sparam::outside {frequency from to} {
+    variable edge
+    expr {$frequency < $from * (1.0 - $edge) || $frequency > $to * (1.0 + $edge)}
+}
+
 # Point at one frequency
 # Real and imaginary parts are interpolated linearly between the two points
 # that bracket the frequency.
 proc sparam::at_frequency {points frequency} {
-    variable edge
     set first [lindex $points 0 0]
     set last [lindex $points end 0]
-    if {$frequency < $first * (1.0 - $edge) || $frequency > $last * (1.0 + $edge)} {
+    if {[outside $frequency $first $last]} {
         return -code error -errorcode {SPARAM RANGE} \
             [format "%g Hz lies outside the file's range of %g to %g Hz" $frequency $first $last]
     }
@@ -124,11 +129,10 @@ proc sparam::at_frequency {points frequency} {
 # Least figure over a band, with its frequency
 # The band includes both edges, and the first of equal values is kept.
 proc sparam::least {points figure from to} {
-    variable edge
     set found 0
     foreach point $points {
         set frequency [lindex $point 0]
-        if {$frequency < $from * (1.0 - $edge) || $frequency > $to * (1.0 + $edge)} {
+        if {[outside $frequency $from $to]} {
             continue
         }
         set value [$figure $point]
@@ -151,11 +155,10 @@ proc sparam::s21_db {point} {
 
 # Points from one frequency to another where |S21| is 0 dB or more
 proc sparam::in_band {points from to} {
-    variable edge
     set kept {}
     foreach point $points {
         set frequency [lindex $point 0]
-        if {$frequency < $from * (1.0 - $edge) || $frequency > $to * (1.0 + $edge)} {
+        if {[outside $frequency $from $to]} {
             continue
         }
         if {[s21_db $point] >= 0.0} {
