@@ -43,19 +43,21 @@ signoff:
 
 # drawn core leaves into build/layout: Magic draws, KLayout adds EXTBlock and
 # renders build/layout/core_layout.png (copied by hand to doc/core_layout.png)
-LEAVES := hbt_array emitter_net base_cap coupling_cap
+LEAVES := hbt_array emitter_net base_cap coupling_cap mirror lb_damp
+PLACED := stage1 stage2 core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 .PHONY: layout
 layout:
 	mkdir -p build/layout
-	rm -f $(LEAVES:%=build/layout/%.gds)
+	rm -f $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) build/layout/wires.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
-	$(KLAYOUT_PY) layout/extblock.py $(LEAVES:%=build/layout/%.gds)
+	tclsh tools/wires.tcl build/layout/wires.txt spice/cascode_core.sp spice/invar_dband.sp
+	$(KLAYOUT_PY) layout/extblock.py $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds)
 	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png \
 		"$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" \
-		$(LEAVES:%=build/layout/%.gds)
+		build/layout/core.gds $(LEAVES:%=build/layout/%.gds)
 
 clean:
 	rm -rf build spec

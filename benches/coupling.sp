@@ -20,6 +20,12 @@ rrange rangedrv range 100
 rin rfin 0 50
 rout rfout 0 50
 
+* more Newton steps for the operating point
+* With ngspice's 100, some cases (a longer input stub at fast_cold, one
+* mismatch sample at fast_hot) fell to its transient operating point, which
+* left one of them unbiased, S21 near -49 dB.
+.option itl1=500
+
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
 * stage 2's load current, injected at the top of Lload2

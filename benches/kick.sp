@@ -42,7 +42,7 @@ ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_ed
 * Integrate with the trapezoid rule, because gear's numerical damping would
 * shorten a ring. Keep reltol at 1e-4 for the CB base nodes' long RC, as in the
 * tone bench.
-.option method=trap reltol=1e-4 noinit
+.option method=trap reltol=1e-4 noinit itl1=500
 
 .control
 set num_threads=1

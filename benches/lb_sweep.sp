@@ -5,16 +5,19 @@
 .include spice/lumped_l.sp
 .include spice/lumped_line.sp
 
-* stage 2's Lb and load stub
+* stage 2's Lb lines and load stub
 * Both must equal stage 2's in spice/invar_dband.sp, and tools/lb_sweep.tcl
-* stops when either differs. Lb is held at 0.01 pH or more, because a
-* zero-valued inductor ladder makes the operating point singular.
-.param lb_nominal = 3.3p
+* stops when either differs. Lb is the two drawn Lb lines (lb_len um each,
+* z0 64 as spice/cascode_core.sp has them); the bench reports their
+* inductance in parallel, by spice/lumped_line.sp's own formula, so 2.1348e-13
+* henry a um. Each line is held at 0.01 um or more, because a zero-length
+* ladder makes the operating point singular.
+.param lb_len_nominal = 5
 .param load_length = 155
 .param lb_factor = 1
-.param lb = {max(lb_nominal*lb_factor*lb_scale, 0.01p)}
-.csparam lb_swept = {lb}
-.csparam lb_chosen = {lb_nominal}
+.param lb_len = {max(lb_len_nominal*lb_factor*lb_scale, 0.01)}
+.csparam lb_swept = {lb_len*1e-6*sqrt(4.0)/299792458*64/2}
+.csparam lb_chosen = {lb_len_nominal*1e-6*sqrt(4.0)/299792458*64/2}
 .csparam load_um = {load_length}
 
 * supply through 1 nH and 0.5 ohm of wiring, 100 ns ramp
@@ -30,10 +33,12 @@ rcomp iref 0 10meg
 vrange rangedrv 0 dc {hg*vdd} pwl(0 0 100n {hg*vdd})
 rrange rangedrv range 100
 
-* stage 2 with its own bias, Lb, load stub and de-Q resistor
+* stage 2 with its own bias, Lb lines, load stub and de-Q resistor
 xdac iref range ibias vcc 0 bias_dac
-xcore base collector bcb cbt top vcc ibias 0 cascode_core
-xlb bcb cbt lumped_l l={lb} q=20
+* more Newton steps for the operating point, as in the sp bench
+.option itl1=500
+
+xcore base collector bcb bcbr cbt cbtr top vcc ibias 0 cascode_core lb_len={lb_len}
 xload collector top 0 lumped_line len={load_length} z0=50 q=30
 xrdeq collector top 0 rppd w=0.5u l=5.9u
 

@@ -21,6 +21,12 @@ rrange rangedrv range 100
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
+* more Newton steps for the operating point
+* With ngspice's 100, some cases (a longer input stub at fast_cold, one
+* mismatch sample at fast_hot) fell to its transient operating point, which
+* left one of them unbiased, S21 near -49 dB.
+.option itl1=500
+
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
 .control

@@ -1,11 +1,15 @@
-"""Add EXTBlock over poly resistors in a GDS.
+"""Add EXTBlock over poly resistors in a GDS, and mend their pSD.
 
 Magic writes the kit's rppd without EXTBlock (111/0), which the kit's layer
 rules ask for over a poly resistor and its heads; without it the resistor is
 no device. This adds the layer in each cell that draws a resistor body
 (PolyRes 128/0): the body and the GatPoly heads that touch it, grown by
-0.18 um as Magic's own output rule for that layer intends. The file is
-rewritten in place.
+0.18 um as Magic's own output rule for that layer intends, with gaps under
+0.32 um between the bodies of one ring closed (the deck's EXTBlock notch is
+0.31). Magic also writes an rppd cell's pSD (14/0) over its ring alone, not
+over the body, from the second `gds write` of that cell in one session on;
+where pSD misses a body, the pSD ring is filled as the first write has it.
+The file is rewritten in place.
 
     $PYTHON_EXE layout/extblock.py FILE.gds [FILE.gds ...]
 """
@@ -17,7 +21,9 @@ import klayout.db as db
 POLYRES = (128, 0)
 GATPOLY = (5, 0)
 EXTBLOCK = (111, 0)
+PSD = (14, 0)
 GROW_UM = 0.18
+CLOSE_UM = 0.16
 
 
 def add_extblock(path):
@@ -29,7 +35,9 @@ def add_extblock(path):
         return 0
     poly = layout.layer(*GATPOLY)
     ext = layout.layer(*EXTBLOCK)
+    psd = layout.layer(*PSD)
     grow = int(round(GROW_UM / layout.dbu))
+    close = int(round(CLOSE_UM / layout.dbu))
     bodies = 0
     for cell in layout.each_cell():
         body = db.Region(cell.shapes(res))
@@ -40,8 +48,12 @@ def add_extblock(path):
         for piece in body.each_merged():
             if heads.interacting(db.Region(piece)).is_empty():
                 raise SystemExit(f"{path}: resistor body in {cell.name} has no poly heads")
-        block = (body + heads).merged().sized(grow)
+        block = (body + heads).merged().sized(grow).sized(close).sized(-close)
         cell.shapes(ext).insert(block)
+        # Fill the pSD ring where it misses the body
+        implant = db.Region(cell.shapes(psd)).merged()
+        if not (body - implant).is_empty():
+            cell.shapes(psd).insert(implant.hulls() - implant)
         bodies += body.merged().count()
     layout.write(path)
     return bodies

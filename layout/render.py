@@ -1,10 +1,11 @@
-"""Render the drawn leaf cells side by side into a PNG.
+"""Render drawn cells side by side into a PNG.
 
     $PYTHON_EXE layout/render.py OUT.png RUN GDS...
 
 Each GDS's top cell is placed left to right, bottom-aligned, 10 um apart, and
-named under itself; RUN goes in the caption. Colours are the kit's layer
-properties. The file is for the datasheet, not for any check.
+named under itself; RUN goes in the caption. A top cell already read with an
+earlier file (a leaf inside the core) is taken from there. Colours are the
+kit's layer properties. The file is for the datasheet, not for any check.
 """
 
 import os
@@ -14,7 +15,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 GAP_UM = 10.0
-WIDTH_PX = 1800
+# Width of one caption letter: the font is drawn in pixels, about 2 um here
+NAME_UM = 2.0
+WIDTH_PX = 1200
 CAPTION = (63, 0)
 
 
@@ -23,12 +26,15 @@ def main(out, run, paths):
     layout.dbu = 0.001
     tops = []
     for path in paths:
-        before = {cell.cell_index() for cell in layout.each_cell()}
-        layout.read(path)
-        made = [c for c in layout.top_cells() if c.cell_index() not in before]
-        if len(made) != 1:
+        # Name the file's top cell before merging it
+        alone = db.Layout()
+        alone.read(path)
+        if len(alone.top_cells()) != 1:
             raise SystemExit(f"render: {path} has no single top cell")
-        tops.append(made[0])
+        name = alone.top_cell().name
+        if not layout.has_cell(name):
+            layout.read(path)
+        tops.append(layout.cell(name))
     # Keep the top cells' port names, drop every other text
     ports = {}
     for cell in tops:
@@ -56,7 +62,8 @@ def main(out, run, paths):
             sheet.shapes(caption).insert(db.DText(label, at * text.trans, 0.6, 0))
         # Name each leaf under it
         sheet.shapes(caption).insert(db.DText(cell.name, db.DTrans(x, -3.0), 2.0, 0))
-        x += box.width() + GAP_UM
+        # Leave room for a name wider than its cell
+        x += max(box.width(), NAME_UM * len(cell.name)) + GAP_UM
     sheet.shapes(caption).insert(
         db.DText(f"drawn by layout/core.tcl, {run}", db.DTrans(0.0, -7.0), 2.0, 0))
 
@@ -75,8 +82,10 @@ def main(out, run, paths):
     view.load_layer_props(lyp)
     view.add_missing_layers()
     view.max_hier()
-    view.zoom_fit()
+    # Fit the cells and the last name, which the box of texts omits
     full = sheet.dbbox()
+    full = db.DBox(full.left, full.bottom, max(full.right, x - GAP_UM), full.top).enlarged(2.0)
+    view.zoom_box(full)
     height = int(WIDTH_PX * full.height() / full.width()) + 40
     view.save_image(out, WIDTH_PX, height)
     print(f"render: {out}, {WIDTH_PX} x {height} px")

@@ -1,11 +1,11 @@
-* base_cap, the common-base units' RF ground C_B
+* base_cap, half of a stage's C_B
 
-* four plates fed from one point keep C_B's own feed near 2 pH, which adds to Lb
-.subckt base_cap cbt vss
+* Two plates in a column, each fed straight from the cell's right edge, where
+* Lb's fork bar lands; a stage sets one on each side of hbt_array, so its
+* four plates give the 0.6 pF of C_B with a short feed each.
+.subckt base_cap cbt1 cbt2 vss
 
-xcbp1 cbt vss vss cap_rfcmim w=10u l=10u wfeed=8u $ 150 fF of the 0.6 pF, lower left
-xcbp2 cbt vss vss cap_rfcmim w=10u l=10u wfeed=8u $ 150 fF, lower right
-xcbp3 cbt vss vss cap_rfcmim w=10u l=10u wfeed=8u $ 150 fF, upper left
-xcbp4 cbt vss vss cap_rfcmim w=10u l=10u wfeed=8u $ 150 fF, upper right
+xcbp1 cbt1 vss vss cap_rfcmim w=10u l=10u wfeed=8u $ 150 fF, upper plate; feed as wide as the fork bar
+xcbp2 cbt2 vss vss cap_rfcmim w=10u l=10u wfeed=8u $ 150 fF, lower plate
 
 .ends base_cap

@@ -97,17 +97,19 @@ test node-cap-command {the command prints figures and fails on a bad netlist} -b
 } -result {{cecb_max_ff = 1.2} 1}
 
 # Copy a leaf bench around the ideal networks
-# The networks' file is included after the title line, and the instance line
-# of the leaf takes the given parameters.
+# The networks' file is included after the title line, and every instance
+# line of the leaf takes the given parameters.
 proc leaf_deck {bench cell params {networks leaf_networks.sp}} {
     set channel [open [file join $::root layout benches $bench]]
     set lines [split [read $channel] \n]
     close $channel
-    set at [lsearch -all -regexp $lines "^xdut\\s.*\\s${cell}\\s*$"]
-    if {[llength $at] != 1} {
-        return -code error "$bench has no single instance of $cell"
+    set found [lsearch -all -regexp $lines "^x\\w+\\s.*\\s${cell}\\s*$"]
+    if {[llength $found] == 0} {
+        return -code error "$bench has no instance of $cell"
     }
-    lset lines $at "[lindex $lines $at] $params"
+    foreach at $found {
+        lset lines $at "[lindex $lines $at] $params"
+    }
     set include ".include [file join $::cases $networks]"
     join [list [lindex $lines 0] $include {*}[lrange $lines 1 end]] \n
 }

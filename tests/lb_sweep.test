@@ -186,6 +186,21 @@ test macro-7 {a missing macro fails} -body {
     failure $first {*}$four --macro [file join $cases no_such_macro.sp]
 } -match glob -result {1 0 {*cannot open the file}}
 
+test macro-8 {a drawn line's length converts to henry} -body {
+    figures $first [list {*}$four --macro $macro --inductor xcore5 --parameter lb_len \
+        --henry-per-unit 2.3e-13] lb_chosen_ph
+} -match near -result 2.3
+
+test macro-9 {a length that converts to another Lb fails} -body {
+    failure $first {*}$four --macro $macro --inductor xcore5 --parameter lb_len \
+        --henry-per-unit 2.1e-13
+} -match glob -result {1 0 {*sweeps about 2.3 pH but * sets xcore5 to 2.1 pH}}
+
+test macro-10 {a conversion that is not a positive number is refused} -body {
+    lassign [run_tool [list {*}$four --henry-per-unit -1 $first]] status output errors
+    list $status [string match "*--henry-per-unit needs a positive number*" $errors]
+} -result {2 1}
+
 # Missing and garbled input
 test bad-1 {a missing Touchstone file fails and prints no figure} -setup {
     set folder [spare lb_sweep_least_first]

@@ -16,7 +16,7 @@ namespace eval lb_sweep {
     variable frequency 140e9
     variable from 1e9
     variable to 300e9
-    variable usage "usage: tclsh lb_sweep.tcl ?--factors LIST? ?--macro FILE? ?--inductor NAME? ?--load NAME? FOLDER"
+    variable usage "usage: tclsh lb_sweep.tcl ?--factors LIST? ?--macro FILE? ?--inductor NAME? ?--parameter NAME? ?--henry-per-unit X? ?--load NAME? FOLDER"
 }
 
 proc lb_sweep::fail {message} {
@@ -128,12 +128,18 @@ proc lb_sweep::main {arguments} {
     variable from
     variable to
     variable usage
-    set parsed [sparam::options $arguments [dict create --factors $factors --macro "" --inductor xlb2 --load xload2] $usage]
+    set parsed [sparam::options $arguments [dict create --factors $factors --macro "" --inductor xlb2 --parameter l --henry-per-unit 1 --load xload2] $usage]
     if {[llength $parsed] == 0} {
         return 2
     }
     lassign $parsed settings folder
     set factors [dict get $settings --factors]
+    set per_unit [dict get $settings --henry-per-unit]
+    if {![sparam::is_number $per_unit] || [sparam::to_double $per_unit] <= 0.0} {
+        puts stderr "lb_sweep.tcl: --henry-per-unit needs a positive number, not '$per_unit'"
+        return 2
+    }
+    set per_unit [sparam::to_double $per_unit]
     if {[llength $factors] == 0 || [lsearch -not [lmap factor $factors {sparam::is_number $factor}] 1] >= 0} {
         puts stderr "lb_sweep.tcl: --factors needs a list of numbers, not '$factors'"
         return 2
@@ -157,7 +163,8 @@ proc lb_sweep::main {arguments} {
             set macro [dict get $settings --macro]
             set inductor [dict get $settings --inductor]
             set load [dict get $settings --load]
-            set macro_inductance [macro_value $macro $inductor l]
+            set parameter [dict get $settings --parameter]
+            set macro_inductance [expr {[macro_value $macro $inductor $parameter] * $per_unit}]
             if {![same $macro_inductance $nominal]} {
                 error [format "the bench sweeps about %g pH but %s sets %s to %g pH" \
                     [expr {$nominal * 1e12}] $macro $inductor [expr {$macro_inductance * 1e12}]]

@@ -1,10 +1,13 @@
-* base_cap bench, impedance of C_B
-* A 1 A AC current into cbt makes v(cbt) the impedance to vss. Printed: the
-* capacitance at 1 GHz, the impedance at 140 GHz, and the series inductance
-* that the reactance at 140 GHz shows beyond that capacitance (C_B's feed,
-* which adds to Lb).
+* base_cap bench, impedance of a stage's whole C_B
+* A stage sets two base_caps, one on each side, so both plates of both are
+* tied to one node cbt here. A 1 A AC current into cbt makes v(cbt) the
+* impedance to vss. Printed: the capacitance at 1 GHz, the impedance at
+* 140 GHz, and the series inductance that the reactance at 140 GHz shows
+* beyond that capacitance (C_B's own feeds, which add to Lb; the fork bars
+* and Lb lines are the stage's wires, not counted here).
 
-xdut cbt 0 base_cap
+xleft cbt cbt 0 base_cap
+xright cbt cbt 0 base_cap
 icbt 0 cbt dc 0 ac 1
 
 .control

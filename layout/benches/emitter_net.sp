@@ -1,4 +1,4 @@
-* emitter_net bench, impedance of one emitter's R_E and bypass
+* emitter_net bench, impedance of one CE pair's R_E and bypass
 * A 1 A AC current into e makes v(e) the impedance to vss. Printed: the
 * impedance at 140 GHz, its least value from 60 to 300 GHz and where that
 * falls (the bypass's series resonance), and the DC resistance.

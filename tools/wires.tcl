@@ -1,0 +1,122 @@
+# Drawn wire lengths against the schematic
+#
+# Reads build/layout/wires.txt, which layout/core.tcl writes, and the
+# schematic files that carry each wire as a lumped_line, and fails when a
+# wire is missing on either side or its length differs by more than the
+# file's last digit. Usage: tclsh wires.tcl WIRES CASCODE_CORE MACRO
+
+set usage "usage: tclsh wires.tcl WIRES CASCODE_CORE MACRO"
+
+# Where each drawn wire stands in the schematic
+# Every stage's wires but its Lb lines stand in cascode_core, which both
+# stages share; the Lb lines are each stage's lb_len in the macro, and so are
+# the wires of stage 1's damping resistors.
+set stage_wires {
+    fork_left_upper xfl1 len  fork_left_lower xfl2 len
+    fork_right_upper xfr1 len fork_right_lower xfr2 len
+    drop_e1 xdrop1 len drop_e2 xdrop2 len drop_e3 xdrop3 len drop_e4 xdrop4 len
+    bar_e1 xbar1 len bar_e2 xbar2 len bar_e3 xbar3 len bar_e4 xbar4 len
+    feed_e12 xfeed12 len feed_e34 xfeed34 len in_feed xinfeed len
+}
+set macro_wires {
+    stage1 {lb_left xcore1 lb_len lb_right xcore1 lb_len damp_left xdwl len damp_right xdwr len}
+    stage2 {lb_left xcore2 lb_len lb_right xcore2 lb_len}
+    core {out_cc xoutcc len interstage xinterstage len}
+}
+set tolerance 0.005
+
+proc fail {message} {
+    puts stderr "wires.tcl: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path r} channel]} {
+        fail "$path: cannot open the file"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Value of one instance parameter, plain or times lb_scale
+proc parameter {path text instance name} {
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne $instance} {
+            continue
+        }
+        foreach word $words {
+            if {[regexp [format {^%s=\{?([0-9.]+)(\*lb_scale)?\}?$} $name] $word -> value]} {
+                return $value
+            }
+        }
+        fail "$path: $instance has no plain $name=VALUE"
+    }
+    fail "$path: no instance $instance"
+}
+
+if {[llength $argv] != 3} {
+    puts stderr $usage
+    exit 2
+}
+lassign $argv wires_path core_path macro_path
+set core_text [slurp $core_path]
+set macro_text [slurp $macro_path]
+
+# Read the drawn lengths
+set drawn [dict create]
+set number 0
+foreach line [split [slurp $wires_path] \n] {
+    incr number
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] != 5 || ![string is double -strict [lindex $words 2]]
+            || ![string is double -strict [lindex $words 3]]} {
+        fail "$wires_path:$number: expected cell, wire, length, width and layer, found '$line'"
+    }
+    lassign $words cell wire length
+    if {[dict exists $drawn $cell $wire]} {
+        fail "$wires_path:$number: $cell $wire is listed twice"
+    }
+    dict set drawn $cell $wire $length
+}
+
+# Compare each expected wire, then refuse any other
+set expected [dict create]
+foreach cell {stage1 stage2} {
+    foreach {wire instance name} $stage_wires {
+        dict set expected $cell $wire [list $core_path $core_text $instance $name]
+    }
+}
+dict for {cell entries} $macro_wires {
+    foreach {wire instance name} $entries {
+        dict set expected $cell $wire [list $macro_path $macro_text $instance $name]
+    }
+}
+set compared 0
+dict for {cell wires} $expected {
+    dict for {wire where} $wires {
+        if {![dict exists $drawn $cell $wire]} {
+            fail "$wires_path: no $cell $wire"
+        }
+        lassign $where path text instance name
+        set schematic [parameter $path $text $instance $name]
+        set length [dict get $drawn $cell $wire]
+        if {abs($schematic - $length) > $tolerance} {
+            fail "$cell $wire is drawn $length um but $path has $instance $name=$schematic"
+        }
+        incr compared
+    }
+}
+dict for {cell wires} $drawn {
+    dict for {wire length} $wires {
+        if {![dict exists $expected $cell $wire]} {
+            fail "$wires_path: $cell $wire stands nowhere in the schematic"
+        }
+    }
+}
+puts "wires.tcl: $compared drawn wires match the schematic"

@@ -89,28 +89,42 @@ times, the output resonance that fails the rows with the ground return doubled.
 
 | Block | File | Contents |
 |---|---|---|
-| hbt_array | `spice/hbt_array.sp`, drawn | four CE and four CB npn13G2 (Nx=1, 1.5 mA each) with the mirror reference at the row's centre (CE CE REF CE CE), each CB above its CE; CB bases and CE bases on TopMetal1 buses fed at the centre |
-| emitter_net | `spice/emitter_net.sp`, drawn | one emitter's R_E of 33 ohm (rppd) and its 9 um cap_rfcmim bypass |
-| base_cap | `spice/base_cap.sp`, drawn | C_B, four 10 um cap_rfcmim fed from one central point |
-| coupling_cap | `spice/coupling_cap.sp`, drawn | Cc, one 4.17 um cap_cmim (about 26 fF) with short stubs to its two edges |
-| cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line or via-stack inductance for each bus, emitter feed and ground return; CB-base divider at 0.93 of VCC, R_B and four copies of it in the reference's base path (N = 4), own VCC branch, damped 2 pF and series-resonant decoupling at the load top |
+| hbt_array | `spice/hbt_array.sp`, drawn | four CE and four CB npn13G2 (Nx=1, 1.5 mA each) with the mirror reference at the row's centre (CE CE REF CE CE), each CB above its CE; CE bases on a TopMetal1 bus fed at the centre, CB bases on one fed from both ends |
+| emitter_net | `spice/emitter_net.sp`, drawn | one CE pair's R_E of 16.5 ohm (rppd) and its 11 um cap_rfcmim bypass |
+| base_cap | `spice/base_cap.sp`, drawn | half of C_B: two 10 um cap_rfcmim plates, each with its own feed; a stage has one each side of its row |
+| mirror | `spice/mirror.sp`, drawn | R_B with its four copies in the reference's base path (N = 4) in one common-centroid row, and the reference's own R_E of 33 ohm |
+| coupling_cap | `spice/coupling_cap.sp`, drawn | Cc, one 3.9 um cap_cmim (about 23 fF) with short stubs to its two edges |
+| lb_damp | `spice/lb_damp.sp`, drawn | one rppd of about 66 ohm, laid across each of stage 1's Lb lines to damp a resonance near 300 GHz |
+| cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line of its drawn length for every wire between them (input feed, bus halves, Lb lines and fork bars, emitter drops, join bars and feeds) and a via-stack inductance for each ground return; CB-base divider at 0.93 of VCC, own VCC branch, mirror node decoupling, damped 2 pF and series-resonant decoupling at the load top (these last are not drawn) |
 | bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, 1.5 mA out of 50 uA in the high-gain range and half of it in the low-power range, thick-oxide RANGE buffer |
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | microstrip as eight pi sections, with its length, impedance and Q |
 | match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads, stubs, series lines and DC blocks |
-| invar_dband | `spice/invar_dband.sp` | the macro: the blocks above, Lb1 (2.9 pH), Lb2 (3.3 pH), Lload1 (87 um), Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and coupling_cap with a 6 pH estimate for its feed |
+| invar_dband | `spice/invar_dband.sp` | the macro: the blocks above, stage 1 with 36 um Lb lines and an lb_damp across each, stage 2 with 5 um ones, Lload1 (83 um), Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and coupling_cap with its drawn feeds |
+| stage, core | `spice/stage.sp`, `spice/core.sp` | the drawn placement's connectivity, for its LVS only: the same leaves joined by plain nets |
 
-The four drawn leaves are made by `layout/core.tcl` in Magic (`make layout`),
-from the kit's npn13G2 cells and its rppd, cap_rfcmim and cap_cmim
-generators, and `signoff/invar_dband_core.toml` holds them to DRC, LVS and one
-row each: the CE-CB node's wiring capacitance, the emitter bypass's
-resonance, C_B's feed inductance and Cc's capacitance. A planted slip in the
-script (`tests/faults/reference_pads_loop.patch`) must fail its LVS. In the macro's configuration every bench simulates their
-extracted netlists (capacitance only). The wires between them are not drawn
-yet: cascode_core carries them as lumped lines of planned length, and the
-placement of a stage is an open item. `doc/core_layout.png` shows the leaves.
+`layout/core.tcl` draws the leaves and their placement in Magic (`make
+layout`), from the kit's npn13G2 cells and its rppd, cap_rfcmim and cap_cmim
+generators: each stage (cells stage1 and stage2) has its row, a base_cap on
+each side at the end of an Lb line, two emitter networks abutted under the row
+with the mirror between them, and an input feed on TopMetal2 up the axis;
+stage 1 also has an lb_damp beside each fork bar, wired back to the bus end;
+the cell core stacks stage 2 above stage 1 with Cc between them. The script writes each
+drawn wire's length to `build/layout/wires.txt`, and `make layout` stops
+(`tools/wires.tcl`) when cascode_core or the macro carries another length.
+`signoff/invar_dband_core.toml` holds the leaves and the core to DRC and LVS
+(the core's LVS cannot see lb_damp, whose two ends are one net there, as the
+Lb line is a plain wire in that view: `doc/notes/lb_damp_lvs.md`),
+and each leaf to one row: the CE-CB node's wiring capacitance, the pair
+bypass's resonance, C_B's feed inductance and Cc's capacitance. A planted slip
+in the script (`tests/faults/reference_pads_loop.patch`) must fail its LVS. In
+the macro's configuration every bench simulates the leaves' extracted netlists
+(capacitance only), joined by the drawn wires as lumped lines. Not drawn: the
+matching networks, the load stubs, the pads, the bias DACs, and the
+decoupling, divider and VCC branch of each stage. `doc/core_layout.png` shows
+the core and its leaves.
 
-![Drawn leaves of one stage](doc/core_layout.png)
+![Drawn core: stage 1, Cc and stage 2, with the leaves](doc/core_layout.png)
 
 ## Getting started
 
