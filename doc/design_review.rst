@@ -282,8 +282,11 @@ fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
        300 GHz (fast_cold, high gain, 1.2 times Lb); |S22| above 1 from 319 to
        367 GHz at nominal.
      - serious
-     - Open. 2 ohm in series with each Lb holds mu but fails s11_hg.
-     - Rows mu_ground, mu_prime_ground, in ``signoff/pending``.
+     - Fixed with the drawn placement: stage 2's Lb lines cut to 5 um and a
+       66 ohm lb_damp across each of stage 1's 36 um lines; the rows read
+       1.004 (sign-off run of 2026-12-23), and a scratch sweep to 450 GHz
+       stays above 1 at every corner (note ``stage_placement``).
+     - Rows mu_ground, mu_prime_ground.
    * - 2
      - With excess phase on, mu 0.931 and mu-prime -1.40 in band at
        fast_cold, S11 -8.36 dB.
@@ -294,25 +297,32 @@ fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
      - C_B's pin at base_cap's centre puts about 4.3 pH in the Lb wire alone,
        above the 3.3 pH of Lb; at 1.5 times Lb mu falls to 0.956.
      - serious
-     - Open: the stage's placement is not drawn.
-     - ``signoff/pending`` (core_floorplan).
+     - Fixed: C_B is drawn as two base_cap halves at the ends of the Lb
+       lines, each plate with its own feed; Lb is the drawn line, carried at
+       its length, and ``make layout`` stops when the schematic's differs.
+     - Rows mu, mu_ground, base_feed (core configuration); tests
+       ``wires.test``.
    * - 4
      - 0.9 dB of gain margin at slow_hot, on the falling skirt.
      - serious
-     - Open; the fast corners' sigma sets the tuning (note
-       ``sigma_redesign``).
-     - Row s21_hg; ``signoff/pending`` (redesign_targets).
+     - Open: 0.30 dB with the placement drawn (13.30 dB), on a front with the
+       sigma of S21 at fast_cold (notes ``sigma_redesign``,
+       ``stage_placement``).
+     - Rows s21_hg, s21_sigma; ``signoff/pending`` (redesign_targets).
    * - 5
      - Noise figure margin 0.11 dB.
      - serious
-     - Open (note ``noise_drawn_core``).
+     - Open: 0.03 dB with the placement drawn (8.968 dB), on a front with
+       S11 at fast_cold (note ``stage_placement``).
      - Row nf_hg; ``signoff/pending`` (redesign_targets).
    * - 6
      - 16 um emitter feeds cannot be drawn with four emitter_net cells
        below the row; 24 um costs 0.14 dB and 0.03 dB of noise figure.
      - minor
-     - Open, with the placement.
-     - ``signoff/pending`` (core_floorplan).
+     - Fixed: one emitter_net a CE pair, abutted under the row; each pair's
+       drawn feed is a 3.8 um drop, a 2.9 um join and a 6.2 um feed, carried
+       at those lengths.
+     - Row emitter_resonance (core configuration); tests ``wires.test``.
    * - 7
      - Cc undrawn.
      - minor

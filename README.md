@@ -13,6 +13,7 @@ range for imaging or the low-power range for standby scanning.
   RFIN ──┬──[match_in]──► B1 [cascode_core] C1 ─┬─ Cc ─► B2 [cascode_core] C2 ─┬──[match_out]──┬── RFOUT
          ┴                   │bcb    │cbt      │         │bcb    │cbt         │               ┴
                              └─Lb1───┘      Lload1       └─Lb2───┘         Lload2
+                             (drawn lines in each core; Lb1 damped by lb_damp)
                                                  │top1                         │top2
   VCC ──── own branch and RF decoupling in each core ──────────────────────────┘
   IREF1 ──[bias_dac]── ib1 ──► core 1 mirror      IREF2 ──[bias_dac]── ib2 ──► core 2 mirror
@@ -22,39 +23,42 @@ range for imaging or the low-power range for standby scanning.
 ## Results
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
-`signoff run signoff/invar_dband.toml` in CI's script (`.ci/run`, a fresh
-clone of commit e15c9c4, 2026-12-22), at the five corners of the specification (tt; ss at 1.9 V
-and -20 C or 85 C; ff at 2.1 V and -20 C or 85 C). In every figure the four
-drawn leaves (hbt_array, emitter_net and base_cap in each stage, and
-coupling_cap) are their extracted netlists, capacitance only. The wires between
-them, Lb, the loads, the matching networks and the bias DACs are schematic, with the wires
-modelled at planned lengths. signoff labels such a mixed run "on the
+`signoff run signoff/invar_dband.toml` on 2026-12-23, on the circuit of commit
+44eab5f (the commits after it change documents only), at the five corners of
+the specification (tt; ss at 1.9 V and -20 C or 85 C; ff at 2.1 V and -20 C or
+85 C). In every figure the drawn leaves (hbt_array, emitter_net, base_cap,
+mirror and lb_damp in each stage, and coupling_cap) are their extracted
+netlists, capacitance only, and every wire between them is a lumped line of
+its drawn length. The matching networks, the load stubs, the bias DACs and
+each stage's decoupling are schematic. signoff labels such a mixed run "on the
 schematic". The model row waits for the model, and the rows not met stand in
-`signoff/pending` with their best figures.
+`signoff/pending` with their best figures. CI prints the same table from its
+own run of the final commit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 23.292 | dB | tt hg=1 | 23.292 | 23.292 | met on the schematic |
-| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.696 | dB | slow_hot hg=1 | 13.696 | 31.959 | met on the schematic |
-| S21 at 140 GHz, high-gain range | at least 13 | 13.727 | dB | slow_hot hg=1 | 13.727 | 31.97 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.8914 | dB | slow_hot hg=1 | 4.3516 | 8.8914 | met on the schematic |
-| S11 at 140 GHz, high-gain range | at most -8 | -9.5636 | dB | fast_cold hg=1 | -15.155 | -9.5636 | met on the schematic |
-| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0026 |  | fast_cold hg=1 lb_scale=1.2 | 1.0026 | 1.004 | met on the schematic |
-| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
-| S21 at 140 GHz, low-power range | at least 9 | 10.362 | dB | slow_hot hg=0 | 10.362 | 28.436 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.29838 | dB | fast_cold hg=1, sigma of 40 samples | 0.26886 | 0.29838 | met on the schematic |
-| DC power, high-gain range, typical corner, from transient | at most 42 | 30.175 | mW | tt hg=1 | 30.175 | 30.175 | met on the schematic |
-| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.082174 | % | slow_hot hg=1 | 0 | 0.082174 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.809 | dB | tt hg=1 | 22.809 | 22.809 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.271 | dB | slow_hot hg=1 | 13.271 | 31.167 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 13.302 | dB | slow_hot hg=1 | 13.302 | 31.176 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9682 | dB | slow_hot hg=1 | 4.3533 | 8.9682 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -8.509 | dB | fast_cold hg=1 | -12.434 | -8.509 | met on the schematic |
+| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
+| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | fast_cold hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 9.9943 | dB | slow_hot hg=0 | 9.9943 | 27.66 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.34956 | dB | fast_cold hg=1, sigma of 40 samples | 0.18331 | 0.34956 | met on the schematic |
+| DC power, high-gain range, typical corner, from transient | at most 42 | 30.165 | mW | tt hg=1 | 30.165 | 30.165 | met on the schematic |
+| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.082126 | % | slow_hot hg=1 | 0 | 0.082126 | met on the schematic |
 | Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1321 | dB | tt hg=1 | 6.1321 | 6.1321 | met on the schematic (stretch) |
-| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.775 | dBm | tt hg=1 | -21.775 | -21.775 | met on the schematic (stretch) |
-| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.3303 | % | slow_cold hg=0 | 4.0172 | 7.3303 | met on the schematic |
-| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001132 | % | fast_cold hg=0 lb_scale=1.2 | 0.001117 | 0.001132 | met on the schematic |
-| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0658 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0658 | 1.1619 | missed on the schematic |
-| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.2079 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.2079 | 2.5846 | met on the schematic |
-| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.2429 | dB | fast_cold hg=1 | 6.9247 | 8.2429 | missed on the schematic (stretch) |
-| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.98314 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.98314 | 1.004 | missed on the schematic |
-| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 0.59822 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 0.59822 | 1.004 | missed on the schematic |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1358 | dB | tt hg=1 | 6.1358 | 6.1358 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.098 | dBm | tt hg=1 | -21.098 | -21.098 | met on the schematic (stretch) |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.5288 | % | slow_cold hg=0 | 4.2339 | 7.5288 | met on the schematic |
+| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001027 | % | fast_cold hg=0 lb_scale=1.2 | 0.00101 | 0.001027 | met on the schematic |
+| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0736 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0736 | 1.1774 | missed on the schematic |
+| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.219 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.219 | 2.8027 | met on the schematic |
+| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 9.2205 | dB | fast_cold hg=1 | 6.8075 | 9.2205 | missed on the schematic (stretch) |
+| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
+| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
+
 
 The same run's power bench gives the bias points below in the high-gain range
 (volts; the collector-emitter voltage of the first CE and CB unit of stage 1,
@@ -69,10 +73,13 @@ the DAC output that feeds the mirror reference, and the IREF1 pin).
 | fast_hot | 1.039 | 0.981 | 0.901 | 1.194 | 32.4 |
 
 The low-power range draws 14.4 to 16.7 mW. The sigma of S21 over 40
-fixed-seed samples is 0.30 dB at tt, 0.28 at slow_cold, 0.27 at slow_hot,
-0.30 at fast_cold and 0.29 at fast_hot. The locked mu row holds by a thin margin:
-its least value, 1.0026, now falls near 300 GHz at fast_cold with Lb at 1.2
-times, the output resonance that fails the rows with the ground return doubled.
+fixed-seed samples is 0.22 dB at tt, 0.23 at slow_cold, 0.18 at slow_hot,
+0.35 at fast_cold and 0.26 at fast_hot. The tightest margins are the noise
+figure at slow_hot (0.03 dB), S11 at fast_cold (0.5 dB) and S21 at slow_hot
+(0.3 dB); doc/notes/stage_placement.md gives the fronts that set them. A
+scratch sweep of the sp bench to 450 GHz found mu and mu-prime above 1
+everywhere, at every corner, in both ranges, with Lb at plus or minus 20% and
+the ground returns as drawn and doubled.
 
 ## Pins
 
@@ -174,7 +181,7 @@ compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
 | power | transient power-up | pdc_mw, ripple_pct, bias voltages, the IREF1 pin's voltage |
 | coupling | `.ac` current into the top of Lload2, 130 to 150 GHz | top_coupling_pct |
 | kick | transient: a 0.5 mA, 3 ps current pulse into the CB-base side of each Lb and into stage 2's base, `tools/kick.tcl` | ring_pct, the RF residue 1 ns after each kick over its peak |
-| lb_sweep | `.sp` of stage 2 alone, Lb swept | MAG and least mu for each Lb (see `doc/lb_sweep.md`) |
+| lb_sweep | `.sp` of stage 2 alone, its Lb lines' length swept | MAG and least mu for each Lb (see `doc/lb_sweep.md`) |
 | bias_dac | transient of the DAC alone | output currents and headroom |
 
 The project's own rows, beside the specification's, hold the in-band mu and
@@ -204,10 +211,10 @@ and compares MAG with scikit-rf's `max_gain`.
 
 `signoff/pending` lists every row not met yet with its best figure, and every
 part of the specification not built yet: the real-number model and its
-planted fault, the datasheet, the stage's placement and the wires that it will
-fix (Lb, the emitter feeds and Cc's feed), the stability rows with the ground
-return doubled, the in-band mu margin, and the targets that the redesign set itself but did
-not reach. `doc/crossings.md` gives the runs at the crossings of the corners.
+planted fault, the datasheet, the parts of the macro outside the drawn core,
+the in-band mu margin, stage 2 alone at fast_cold, the CB units' vce_max
+swing, and the targets that the redesign set itself but did not reach.
+`doc/crossings.md` gives the runs at the crossings of the corners.
 Design failures met on the way are in `doc/notes/`, and
 `doc/design_review.rst` keeps the review findings with the run that covers
 each.

@@ -5,19 +5,23 @@ transistors with fast passives, at the supply and temperature that go with
 them. The specification's ranges allow other pairings, and the kit's excess
 phase of npn13G2 is off by default. Before the corners count as closed, each
 bench's shortest case is run once at these crossings. This page gives those
-runs on the final circuit and what missed there.
+runs on the drawn placement and what missed there. The earlier runs, on commit
+e15c9c4 before the placement was drawn, are in this file's history.
 
 ## What was run
 
-Every figure on this page is from `signoff sim` runs on 2026-12-22, on a fresh
-clone of commit e15c9c4 (Lload1 at 87 um, Cc drawn as the `coupling_cap` leaf,
-third series-resonant plate at each load top), with `make layout` run first.
-The four drawn leaves (`hbt_array`, `emitter_net` and `base_cap` of each
-cascode stage, and `coupling_cap`) are the netlists that signoff extracts from
-that GDS, capacitance only. The wires between them, Lb, Lload and the matching
-networks are the lumped models of `cascode_core` and `invar_dband`, and
-`bias_dac`, `lumped_l` and `lumped_line` are schematics. No mismatch sample was
-run, and the ground returns are at their planned values (gnd_scale = 1).
+Every figure on this page is from `signoff sim` runs on 2026-12-23, on a fresh
+clone of commit 44eab5f (the stage placement drawn in `layout/core.tcl`, cells
+stage1, stage2 and core), with `make layout` run first. The six drawn leaves
+(`hbt_array`, the two `base_cap` halves of C_B, one `emitter_net` per CE pair,
+`mirror` and `lb_damp` in each stage, and `coupling_cap`) are the netlists that
+signoff extracts from that GDS, capacitance only. The wires between the leaves
+are lumped lines of their drawn length (stage 1's Lb lines 36 um with an
+`lb_damp` resistor across each, stage 2's 5 um), and Lload, the matching
+networks with their stubs and the ground returns are the lumped models of
+`cascode_core` and `invar_dband`; `bias_dac`, `lumped_l` and `lumped_line` are
+schematics. No mismatch sample was run, and the ground returns are at their
+planned values (gnd_scale = 1).
 
 The four crossing corners are below. MOS is the sg13_hv corner of the bias DAC,
 HBT that of npn13G2.
@@ -34,8 +38,10 @@ run at each of the five sign-off corners of the limits file (tt, slow_cold,
 slow_hot, fast_cold, fast_hot). It was set by a copy of the extracted
 `hbt_array` netlist of this clone with `sw_nqs=1` on all nine npn13G2
 instances, given to the cell as its `extracted` netlist in a scratch
-configuration. The other three leaves were extracted as usual. The parameter
-was checked in the run's `cells.spice` (nine instances).
+configuration. The other five leaves were extracted as usual; none of them
+holds an npn13G2, nor does any schematic cell or bench deck these runs use. The
+parameter was checked in the run's `cells.spice`: nine npn13G2 instances, all
+with `sw_nqs=1`, in the one `hbt_array` that each stage instantiates.
 
 Each of the nine corners ran these cases:
 
@@ -48,108 +54,124 @@ Each of the nine corners ran these cases:
 | kick | hg = 1 and hg = 0, Lb 1.2 times nominal |
 | coupling | hg = 1 and hg = 0 |
 
-To repeat a run, copy the project's cells and benches into a scratch
-configuration, add the corner, and run one bench, for example:
+To repeat a run, copy the cells and benches of `signoff/invar_dband.toml` into
+a scratch configuration, add the corner, and run one bench, for example:
 
     signoff sim cross.toml noise --corner ss_bcs --samples 0 -j 1 --at hg=1 --at lb_scale=1
 
 ## Results
 
-A figure in bold misses its limit. The limits are the specification's rows
+Every figure below is from the runs of 2026-12-23 on commit 44eab5f, with the
+leaves extracted and the wires between them lumped lines of drawn length. A
+figure in bold misses its limit. The limits are the specification's rows
 (S21, S11, mu, mu-prime, noise figure, tone gain, power, ripple) and the
 project's rows (mu and mu-prime in band, ring_pct, top coupling). The power
 limit of 42 mW is stated at the typical corner and is shown for reference; the
 low-power range has no power limit. Least mu and mu-prime are taken over both
 ranges from 1 to 300 GHz, at nominal Lb in the columns "mu" and "mu'", and at
 Lb 0.8 and 1.2 times nominal in the two columns after. "In band" takes the
-points where |S21| is 0 dB or more, at nominal Lb. Top coupling is the greater
-of the two ranges.
+points where |S21| is 0 dB or more, at nominal Lb, over both ranges. Top
+coupling is the greater of the two ranges.
 
 ### S-parameters and noise
 
 | Corner | S21 hg (dB) | S21 lp (dB) | S11 (dB) | mu | mu' | mu in band | mu' in band | mu, Lb 0.8 and 1.2 | mu', Lb 0.8 and 1.2 | NF (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | >= 13 | >= 9 | <= -8 | >= 1 | >= 1 | >= 1.1 | >= 1.1 | >= 1 | >= 1 | <= 9 |
-| ss_bcs | 14.883 | 11.222 | -18.992 | 1.004 | 1.004 | 1.1623 | 2.1046 | 1.004 | 1.004 | 8.9862 |
-| ff_wcs | 30.876 | 27.947 | -10.858 | 1.004 | 1.004 | **1.0599** | 1.2418 | **0.99003** | **-0.045** | 4.1146 |
-| ff_hot_low | 27.628 | 23.369 | -12.311 | 1.004 | 1.004 | **1.0852** | 1.3928 | 1.004 | 1.004 | 5.9254 |
-| ss_cold_high | 19.594 | 16.717 | -15.064 | 1.004 | 1.004 | **1.0891** | 1.6169 | 1.004 | 1.004 | 6.4514 |
-| tt, excess phase on | 25.234 | 22.02 | -13.858 | 1.004 | 1.004 | **1.0821** | 1.4577 | 1.004 | 1.004 | 5.9965 |
-| slow_cold, excess phase on | 21.077 | 18.528 | -14.076 | 1.004 | 1.004 | **1.0862** | 1.6067 | 1.004 | 1.004 | 6.3184 |
-| slow_hot, excess phase on | 16.079 | 12.915 | -14.51 | 1.004 | 1.004 | 1.1008 | 2.0497 | 1.004 | 1.004 | 8.5543 |
-| fast_cold, excess phase on | 33.466 | 30.114 | -8.9679 | **0.9279** | **-1.5633** | **0.9279** | **-1.5633** | **0.87708** | **-1.5906** | 4.2979 |
-| fast_hot, excess phase on | 29.678 | 25.664 | -11.76 | **0.95852** | **-1.5963** | **0.95852** | **-1.5963** | **0.91197** | **-1.5892** | 5.8148 |
-| tt, excess phase off | 23.321 | 19.907 | -14.525 | 1.004 | 1.004 | **1.0851** | 1.4917 | not run | not run | 6.1321 |
-| slow_cold, excess phase off | 19.03 | 16.277 | -14.815 | 1.004 | 1.004 | **1.0936** | 1.7044 | not run | not run | 6.5157 |
-| slow_hot, excess phase off | 13.727 | 10.362 | -15.155 | 1.004 | 1.004 | 1.1122 | 2.1885 | not run | not run | 8.8914 |
-| fast_cold, excess phase off | 31.97 | 28.436 | -9.5636 | 1.004 | 1.004 | **1.0671** | 1.2175 | not run | not run | 4.3516 |
-| fast_hot, excess phase off | 27.947 | 23.674 | -12.215 | 1.004 | 1.004 | **1.0848** | 1.3817 | not run | not run | 5.9046 |
+| ss_bcs | 14.701 | 11.042 | -16.456 | 1.004 | 1.0042 | 1.1877 | 2.0962 | 1.004 | 1.0042 | **9.0328** |
+| ff_wcs | 29.923 | 27.147 | -9.4272 | 1.004 | 1.0042 | **1.0657** | 1.282 | 1.004 | 1.0042 | 4.1019 |
+| ff_hot_low | 27.065 | 22.819 | -10.686 | 1.004 | 1.0042 | **1.0963** | 1.4144 | 1.004 | 1.0042 | 5.9503 |
+| ss_cold_high | 19.072 | 16.282 | -11.934 | 1.004 | 1.0042 | **1.098** | 1.6706 | 1.004 | 1.0042 | 6.4547 |
+| tt, excess phase on | 24.75 | 21.652 | -11.149 | 1.004 | 1.0042 | **1.0889** | 1.4617 | 1.004 | 1.0042 | 5.9942 |
+| slow_cold, excess phase on | 20.551 | 18.11 | -11.067 | 1.004 | 1.0042 | **1.0943** | 1.6469 | 1.004 | 1.0042 | 6.3188 |
+| slow_hot, excess phase on | 15.666 | 12.584 | -11.829 | 1.004 | 1.0042 | 1.1126 | 2.1542 | 1.004 | 1.0042 | 8.6174 |
+| fast_cold, excess phase on | 32.761 | 29.433 | **-7.5601** | 1.004 | 1.0042 | **1.0161** | 1.2063 | **0.98224** | **0.65159** | 4.2957 |
+| fast_hot, excess phase on | 29.134 | 25.16 | -9.8698 | 1.004 | 1.0042 | **1.0808** | 1.3436 | 1.004 | 1.0042 | 5.8329 |
+| tt, excess phase off | 22.837 | 19.518 | -11.945 | 1.004 | 1.0042 | **1.0965** | 1.5472 | not run | not run | 6.1358 |
+| slow_cold, excess phase off | 18.523 | 15.855 | -11.778 | 1.004 | 1.0042 | **1.0988** | 1.7029 | not run | not run | 6.5241 |
+| slow_hot, excess phase off | 13.302 | 9.9943 | -12.434 | 1.004 | 1.0042 | 1.1272 | 2.3488 | not run | not run | 8.9682 |
+| fast_cold, excess phase off | 31.176 | 27.66 | -8.509 | 1.004 | 1.0042 | **1.0782** | 1.2476 | not run | not run | 4.3533 |
+| fast_hot, excess phase off | 27.331 | 23.08 | -10.672 | 1.004 | 1.0042 | **1.0957** | 1.4042 | not run | not run | 5.9285 |
 
-The rows with the excess phase off are the project's own configuration on the
-same clone. With the excess phase on, S21 at 140 GHz in the high-gain range
-rises by 1.5 dB (fast_cold) to 2.4 dB (slow_hot), and the noise figure falls by
-0.05 to 0.34 dB.
+The rows with the excess phase off are the project's own configuration
+(`signoff/invar_dband.toml`) on the same clone, sp at nominal Lb and noise. With
+the excess phase on, S21 at 140 GHz in the high-gain range rises by 1.6 dB
+(fast_cold) to 2.4 dB (slow_hot), the noise figure falls by 0.06 dB
+(fast_cold) to 0.35 dB (slow_hot), and S11 rises by 0.6 to 0.95 dB.
 
 ### Transient and coupling
 
 | Corner | tone gain (dB) | power hg (mW) | power lp (mW) | ripple hg (%) | ripple lp (%) | ring_pct hg (%) | ring_pct lp (%) | top coupling (%) |
 |---|---|---|---|---|---|---|---|---|
 | Limit | >= 13 | <= 42 |  | <= 1 | <= 1 | <= 1 | <= 1 | <= 10 |
-| ss_bcs | 14.85 | 28.372 | 14.571 | 0.08 | 0 | 0.0014 | 0.0015 | 4.5132 |
-| ff_wcs | 30.852 | 31.978 | 16.324 | 0.0002 | 0 | 0.0019 | 0.0019 | 6.9371 |
-| ff_hot_low | 27.605 | 28.892 | 14.831 | 0.0062 | 0 | 0.0013 | 0.0013 | 4.2386 |
-| ss_cold_high | 19.567 | 31.559 | 16.117 | 0.0026 | 0 | 0.0021 | 0.0021 | 7.3103 |
-| tt, excess phase on | 25.2 | 30.175 | 15.442 | 0.0042 | 0 | 0.0014 | 0.0014 | 6.598 |
-| slow_cold, excess phase on | 21.046 | 28.29 | 14.413 | 0.0017 | 0 | 0.0019 | 0.0019 | 7.3525 |
-| slow_hot, excess phase on | 16.044 | 28.255 | 14.446 | 0.082 | 0 | 0.0022 | 0.0023 | 5.3588 |
-| fast_cold, excess phase on | 33.452 | 32.112 | 16.445 | 0.0002 | 0 | 0.0021 | 0.001 | 6.199 |
-| fast_hot, excess phase on | 29.653 | 32.429 | 16.66 | 0.003 | 0 | 0.0011 | 0.0012 | 4.2364 |
+| ss_bcs | 14.668 | 28.366 | 14.568 | 0.08 | 0 | 0.0013 | 0.0013 | 4.7253 |
+| ff_wcs | 29.899 | 31.963 | 16.317 | 0.0002 | 0 | 0.0017 | 0.0017 | 7.1555 |
+| ff_hot_low | 27.044 | 28.881 | 14.826 | 0.0062 | 0 | 0.0012 | 0.0012 | 4.475 |
+| ss_cold_high | 19.045 | 31.549 | 16.112 | 0.0027 | 0 | 0.0019 | 0.0019 | 7.51 |
+| tt, excess phase on | 24.717 | 30.165 | 15.438 | 0.0043 | 0 | 0.0013 | 0.0013 | 6.8231 |
+| slow_cold, excess phase on | 20.521 | 28.281 | 14.409 | 0.0017 | 0 | 0.0017 | 0.0017 | 7.5595 |
+| slow_hot, excess phase on | 15.632 | 28.248 | 14.442 | 0.082 | 0 | 0.002 | 0.002 | 5.5346 |
+| fast_cold, excess phase on | 32.746 | 32.097 | 16.439 | 0.00013 | 0 | 0.00088 | 0.00088 | 6.3907 |
+| fast_hot, excess phase on | 29.11 | 32.416 | 16.655 | 0.003 | 0 | 0.001 | 0.001 | 4.4848 |
 
-The low-power range has no power limit and draws 14.4 to 16.7 mW. Its supply
-current is the same at the window's greatest and least points to the printed
-digit, so its ripple reads 0. Tone gain, ripple, ring-down and top coupling are
-met at every corner.
+The low-power range draws 14.4 to 16.7 mW. Its supply current is the same at
+the window's greatest and least points to the printed digit, so its ripple
+reads 0. Tone gain, ripple, ring-down and top coupling are met at every
+corner; the greatest top coupling is 7.56 %, at slow_cold with the excess phase
+on.
 
 ## What misses
 
-**Stability near 300 GHz at ff_wcs.** Fast transistors with worst-case
-passives, at -20 C and 2.1 V, in the high-gain range with Lb at 1.2 times
-nominal, give a least mu of 0.990 (below 1 from 296 to 300 GHz) and a least
-mu-prime of -0.045 at 300 GHz, where |S22| reaches 1.000. At nominal Lb and at
-0.8 times nominal, and in the low-power range, mu stays at 1.004. This is the
-output resonance near 300 GHz of the open mu_ground item, and the sweep stops
-at 300 GHz, so the size of the region above it is not known from these runs.
+**Noise figure at ss_bcs.** Slow transistors with best-case passives, at 85 C
+and 1.9 V, give 9.033 dB against the 9 dB limit (stage 1 makes 74 % of the
+output noise), and S21 there is 14.70 dB. The sign-off corner slow_hot, the
+same transistors, supply and temperature with worst-case passives, reads
+8.968 dB on this clone, so best-case passives cost the noise figure 0.065 dB
+here. The noise figure at slow_hot is one of the figures of the
+redesign_targets item (target 8.5 dB).
 
-**Stability with the excess phase on.** At fast_cold, mu and mu-prime fall
-below 1 at nominal Lb in both ranges: least mu 0.928 (high-gain range) and
-mu-prime -1.56 (low-power range), both at 300 GHz. |S22| rises above 1 from 283
-GHz in the low-power range and 285 GHz in the high-gain range, and with Lb at
-1.2 times nominal from 272 GHz (peak 1.097), where mu falls to 0.877 and
-mu-prime to -1.59. At fast_hot the high-gain range fails: mu 0.959 and mu-prime
--1.60 at nominal Lb, with |S22| above 1 from 288 GHz, and 0.912 and -1.59 with
-Lb at 1.2 times nominal (|S22| above 1 from 277 GHz). The low-power range at
-fast_hot holds 1.004. These points still have |S21| of 0 dB or more, so the
-in-band figures fail there too. The specification's mu and mu-prime rows are
-judged at the sign-off corners, so with the excess phase on they miss at
-fast_cold and fast_hot.
+**S11 with the excess phase on at fast_cold.** S11 at 140 GHz in the high-gain
+range reads -7.56 dB at nominal Lb against -8 dB (-8.51 dB with the excess
+phase off), -8.40 dB with Lb at 0.8 times nominal and -6.63 dB at 1.2 times.
+The specification judges S11 at the sign-off corners, so with the excess phase
+on it misses at fast_cold.
+
+**Stability near 285 GHz with the excess phase on at fast_cold.** In the
+high-gain range with Lb at 0.8 times nominal, mu falls below 1 from 274 to
+293 GHz (least 0.982 at 283 GHz) and mu-prime to 0.652 at 286 GHz. |S22| there
+reaches 0.985 near 288 GHz and |S21| is about 7 dB, so the point is inside the
+in-band window too. At nominal Lb and at 1.2 times nominal, and in the
+low-power range, mu and mu-prime hold 1.004. This is the output resonance near
+300 GHz of the mu_ground item. The specification's mu and mu-prime rows are
+judged at the sign-off corners over Lb at plus or minus 20 %, so with the
+excess phase on they miss at fast_cold. At fast_hot with the excess phase on,
+mu and mu-prime now hold 1.004 in every case.
 
 **In-band stability margin.** The project's row asks for mu and mu-prime of 1.1
-where |S21| is 0 dB or more. Mu misses at ff_wcs (1.060), ff_hot_low (1.085),
-ss_cold_high (1.089), and with the excess phase on at tt (1.082) and slow_cold
-(1.086), all in the high-gain range. The low-power range misses too at ff_wcs
-(1.072), ff_hot_low (1.094) and tt with the excess phase on (1.0995). slow_hot
-with the excess phase on meets it by 0.0008, and ss_bcs gives 1.162. Mu-prime
-in band is 1.21 or more wherever mu is above 1. This is the open mu_inband
-item, not a new one. With the excess phase off, on the same clone, it misses at
-tt (1.085) and fast_cold (1.067) as well.
+where |S21| is 0 dB or more. Least in-band mu over the three Lb cases:
 
-The noise figure at ss_bcs is met, by 0.014 dB (8.986 dB against 9 dB; stage 1
-makes 73 % of the output noise there). The top coupling is met at every corner;
-the greatest is 7.35 %, at slow_cold with the excess phase on. Earlier runs on
-older commits showed the top coupling miss at the cold corners with worst-case
-passives (up to 12.5 % on commit 12f9579) mended by the third load-top plate
-(commit c86c2fb). S11 at fast_cold with the excess phase on is the closest of
-the other figures, at -8.97 dB against -8 dB.
+| Corner | High-gain range | Low-power range | Where (high-gain, nominal Lb) |
+|---|---|---|---|
+| ff_wcs | **1.066** | **1.077** | 100 GHz |
+| ff_hot_low | **1.096** | 1.106 | 109 GHz |
+| ss_cold_high | **1.098** | 1.123 | 107 GHz |
+| tt, excess phase on | **1.089** | 1.107 | 106 GHz |
+| slow_cold, excess phase on | **1.094** | 1.111 | 106 GHz |
+| fast_cold, excess phase on | **0.982** | **1.043** | 279 GHz |
+| fast_hot, excess phase on | **1.079** | **1.078** | 259 GHz |
+
+ss_bcs (1.187) and slow_hot with the excess phase on (1.112) meet it. Away
+from fast_cold and fast_hot the least point is the lower skirt near 105 GHz,
+where the open mu_inband item already falls; with the excess phase on at the
+fast corners it moves up, to 200 to 285 GHz. Mu-prime in band is
+1.20 or more wherever mu is above 1. With the excess phase off, on the same
+clone at nominal Lb, it misses at tt (1.097), slow_cold (1.099), fast_cold
+(1.078) and fast_hot (1.096) as well.
+
+ff_wcs no longer misses mu near 300 GHz: with the placement drawn it holds
+1.004 at every Lb. The closest of the other figures are S11 at ff_wcs
+(-9.43 dB against -8 dB) and S21 at ss_bcs (14.70 dB against 13 dB in the
+high-gain range, 11.04 dB against 9 dB in the low-power range).
 
 ## Not run
 
