@@ -78,8 +78,9 @@ fixed-seed samples is 0.22 dB at tt, 0.23 at slow_cold, 0.18 at slow_hot,
 figure at slow_hot (0.03 dB), S11 at fast_cold (0.5 dB) and S21 at slow_hot
 (0.3 dB); doc/notes/stage_placement.md gives the fronts that set them. A
 scratch sweep of the sp bench to 450 GHz found mu and mu-prime above 1
-everywhere, at every corner, in both ranges, with Lb at plus or minus 20% and
-the ground returns as drawn and doubled.
+everywhere, at the five sign-off corners, in both ranges, with Lb at plus or
+minus 20% and the ground returns as drawn and doubled; with the kit's excess
+phase on at fast_cold, mu falls to 0.982 near 283 GHz (`doc/crossings.md`).
 
 ## Pins
 
