@@ -5,6 +5,8 @@
 # wire is missing on either side or its length differs by more than the
 # file's last digit. Usage: tclsh wires.tcl WIRES CASCODE_CORE MACRO
 
+source [file join [file dirname [file normalize [info script]]] lb_sweep.tcl]
+
 set usage "usage: tclsh wires.tcl WIRES CASCODE_CORE MACRO"
 
 # Where each drawn wire stands in the schematic
@@ -39,30 +41,11 @@ proc slurp {path} {
     return $text
 }
 
-# Value of one instance parameter, plain or times lb_scale
-proc parameter {path text instance name} {
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne $instance} {
-            continue
-        }
-        foreach word $words {
-            if {[regexp [format {^%s=\{?([0-9.]+)(\*lb_scale)?\}?$} $name] $word -> value]} {
-                return $value
-            }
-        }
-        fail "$path: $instance has no plain $name=VALUE"
-    }
-    fail "$path: no instance $instance"
-}
-
 if {[llength $argv] != 3} {
     puts stderr $usage
     exit 2
 }
 lassign $argv wires_path core_path macro_path
-set core_text [slurp $core_path]
-set macro_text [slurp $macro_path]
 
 # Read the drawn lengths
 set drawn [dict create]
@@ -89,12 +72,12 @@ foreach line [split [slurp $wires_path] \n] {
 set expected [dict create]
 foreach cell {stage1 stage2} {
     foreach {wire instance name} $stage_wires {
-        dict set expected $cell $wire [list $core_path $core_text $instance $name]
+        dict set expected $cell $wire [list $core_path $instance $name]
     }
 }
 dict for {cell entries} $macro_wires {
     foreach {wire instance name} $entries {
-        dict set expected $cell $wire [list $macro_path $macro_text $instance $name]
+        dict set expected $cell $wire [list $macro_path $instance $name]
     }
 }
 set compared 0
@@ -103,11 +86,14 @@ dict for {cell wires} $expected {
         if {![dict exists $drawn $cell $wire]} {
             fail "$wires_path: no $cell $wire"
         }
-        lassign $where path text instance name
-        set schematic [parameter $path $text $instance $name]
+        lassign $where path instance name
+        # Read the value as the Lb sweep's macro check does
+        if {[catch {lb_sweep::macro_value $path $instance $name} schematic]} {
+            fail $schematic
+        }
         set length [dict get $drawn $cell $wire]
         if {abs($schematic - $length) > $tolerance} {
-            fail "$cell $wire is drawn $length um but $path has $instance $name=$schematic"
+            fail "$cell $wire is drawn $length um but $path has $instance $name=[format %g $schematic]"
         }
         incr compared
     }
