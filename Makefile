@@ -53,7 +53,7 @@ layout:
 	rm -f $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) build/layout/wires.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
-	tclsh tools/wires.tcl build/layout/wires.txt spice/cascode_core.sp spice/invar_dband.sp
+	tclsh tools/wires.tcl build/layout/wires.txt spice/cascode_core.sp spice/input_stage.sp spice/output_stage.sp
 	$(KLAYOUT_PY) layout/extblock.py $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds)
 	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png \
 		"$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" \

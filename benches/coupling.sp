@@ -29,13 +29,13 @@ rout rfout 0 50
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
 * stage 2's load current, injected at the top of Lload2
-iload 0 xdut.top2 dc 0 ac 1
+iload 0 xdut.xoutput.top2 dc 0 ac 1
 
 .control
 set num_threads=1
 * sweep the band in 0.5 GHz steps
 ac lin 41 130g 150g
-let coupling = 100 * mag(v(xdut.top1)) / mag(v(xdut.top2))
+let coupling = 100 * mag(v(xdut.xinput.top1)) / mag(v(xdut.xoutput.top2))
 
 * find the worst point and its frequency
 let top_coupling_pct = vecmax(coupling)
@@ -48,7 +48,7 @@ while index < length(coupling)
   let index = index + 1
 end
 let worst_ghz = real(frequency[worst]) / 1e9
-let top2_ohm = mag(v(xdut.top2)[worst])
+let top2_ohm = mag(v(xdut.xoutput.top2)[worst])
 print top_coupling_pct top2_ohm
 echo "note: top_coupling_pct, the worst from 130 to 150 GHz, falls at $&worst_ghz GHz"
 .endc

@@ -35,8 +35,8 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
 * kicks into the CB-base side of each Lb and into stage 2's base
 * A top-level node named after a node inside xdut is that node.
-ikick_bcb1 0 xdut.bcb1 dc 0 pulse(0 {kick_amps} {kick_first} {kick_edge} {kick_edge} {kick_flat})
-ikick_bcb2 0 xdut.bcb2 dc 0 pulse(0 {kick_amps} {kick_first+kick_spacing} {kick_edge} {kick_edge} {kick_flat})
+ikick_bcb1 0 xdut.xinput.bcb1 dc 0 pulse(0 {kick_amps} {kick_first} {kick_edge} {kick_edge} {kick_flat})
+ikick_bcb2 0 xdut.xoutput.bcb2 dc 0 pulse(0 {kick_amps} {kick_first+kick_spacing} {kick_edge} {kick_edge} {kick_flat})
 ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_edge} {kick_edge} {kick_flat})
 
 * Integrate with the trapezoid rule, because gear's numerical damping would

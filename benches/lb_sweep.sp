@@ -6,7 +6,7 @@
 .include spice/lumped_line.sp
 
 * stage 2's Lb lines and load stub
-* Both must equal stage 2's in spice/invar_dband.sp, and tools/lb_sweep.tcl
+* Both must equal stage 2's in spice/output_stage.sp, and tools/lb_sweep.tcl
 * stops when either differs. Lb is the two drawn Lb lines (lb_len um each,
 * z0 64 as spice/cascode_core.sp has them); the bench reports their
 * inductance in parallel, by spice/lumped_line.sp's own formula, so 2.1348e-13

@@ -39,11 +39,11 @@ let ripple_pct = (imax - imin) / isupply * 100
 print pdc_mw ripple_pct
 
 * bias points at the end of the run
-let vce_ce1 = v(xdut.xcore1.m1)[length(v(supply)) - 1] - v(xdut.xcore1.e1)[length(v(supply)) - 1]
-let vce_cb1 = v(xdut.top1)[length(v(supply)) - 1] - v(xdut.xcore1.m1)[length(v(supply)) - 1]
-let vce_ce2 = v(xdut.xcore2.m1)[length(v(supply)) - 1] - v(xdut.xcore2.e1)[length(v(supply)) - 1]
-let vce_cb2 = v(xdut.top2)[length(v(supply)) - 1] - v(xdut.xcore2.m1)[length(v(supply)) - 1]
-let vdac1 = v(xdut.ib1)[length(v(supply)) - 1]
+let vce_ce1 = v(xdut.xinput.xcore1.m1)[length(v(supply)) - 1] - v(xdut.xinput.xcore1.e1)[length(v(supply)) - 1]
+let vce_cb1 = v(xdut.xinput.top1)[length(v(supply)) - 1] - v(xdut.xinput.xcore1.m1)[length(v(supply)) - 1]
+let vce_ce2 = v(xdut.xoutput.xcore2.m1)[length(v(supply)) - 1] - v(xdut.xoutput.xcore2.e1)[length(v(supply)) - 1]
+let vce_cb2 = v(xdut.xoutput.top2)[length(v(supply)) - 1] - v(xdut.xoutput.xcore2.m1)[length(v(supply)) - 1]
+let vdac1 = v(xdut.xinput.ib1)[length(v(supply)) - 1]
 let viref1 = v(iref1)[length(v(supply)) - 1]
 print vce_ce1 vce_cb1 vce_ce2 vce_cb2 vdac1 viref1
 .endc

@@ -41,7 +41,7 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(rfout) v(xdut.xcore1.m1) v(xdut.xcore1.e1) v(xdut.xcore2.m1) v(xdut.xcore2.e1)
+save v(emf) v(rfout) v(xdut.xinput.xcore1.m1) v(xdut.xinput.xcore1.e1) v(xdut.xoutput.xcore2.m1) v(xdut.xoutput.xcore2.e1)
 
 * Run sixty cycles from the operating point
 * A step of a two-hundredth of a period keeps the gain within 0.02 dB of S21
@@ -51,8 +51,8 @@ echo "tone: transient of 60 cycles at 140 GHz"
 tran 0.0357142857p 428.571428p 0 0.0357142857p
 
 * CE collector-emitter voltage at the operating point
-let vce_ce1 = v(xdut.xcore1.m1)[0] - v(xdut.xcore1.e1)[0]
-let vce_ce2 = v(xdut.xcore2.m1)[0] - v(xdut.xcore2.e1)[0]
+let vce_ce1 = v(xdut.xinput.xcore1.m1)[0] - v(xdut.xinput.xcore1.e1)[0]
+let vce_ce2 = v(xdut.xoutput.xcore2.m1)[0] - v(xdut.xoutput.xcore2.e1)[0]
 echo "vce_ce1 = $&vce_ce1"
 echo "vce_ce2 = $&vce_ce2"
 

@@ -268,7 +268,7 @@ test noise-3.4 {a source resistor away from 290 K fails} -body {
 
 test noise-3.5 {a device left out of the 3 dB pad's vectors fails the shares} -body {
     set path [file join $scratch noise_pad_3db_less_one.txt]
-    drop_lines [dict get $runs noise_pad_3db parts] $path {^onoise_r\.xdut\.xcore2\.rarm = }
+    drop_lines [dict get $runs noise_pad_3db parts] $path {^onoise_r\.xdut\.xoutput\.xcore2\.rarm = }
     run_shares $path
 } -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *the 9 device totals do not sum to the output noise*}
 
@@ -294,11 +294,11 @@ test noise-4.1 {a missing ngspice fails the run} -setup {
 proc write_synthetic {path {scale 1.0} {skip {}}} {
     set power 1e-16
     set groups {
-        stage1 0.45 {{hbt q.xdut.xcore1.xarray.xce%d.qnpn13g2 1000} {psp n.xdut.xdac1.xfixed_%d.nsg13_hv_pmos 200}}
-        stage2 0.25 {{osdi n.xdut.xcore2.xr%d.nr1 800} {psp n.xdut.xdac2.xswitched_%d.nsg13_hv_pmos 200}}
-        input 0.10 {{plain r.xdut.xin.xstub.x%d.r1 400}}
+        stage1 0.45 {{hbt q.xdut.xinput.xcore1.xarray.xce%d.qnpn13g2 1000} {psp n.xdut.xinput.xdac1.xfixed_%d.nsg13_hv_pmos 200}}
+        stage2 0.25 {{osdi n.xdut.xoutput.xcore2.xr%d.nr1 800} {psp n.xdut.xoutput.xdac2.xswitched_%d.nsg13_hv_pmos 200}}
+        input 0.10 {{plain r.xdut.xinput.xin.xstub.x%d.r1 400}}
         source 0.15 {{plain rsource 1}}
-        other 0.05 {{plain r.xdut.xload1.x%d.r0 600} {plain rwire 1}}
+        other 0.05 {{plain r.xdut.xinput.xload1.x%d.r0 600} {plain rwire 1}}
     }
     set lines [list {frequency = 1.400000000000000e+11} {nf_db = 8.239087409443189e+00}]
     lappend lines [format "onoise_spectrum = %.15e" [expr {$scale * sqrt($power)}]]
@@ -362,7 +362,7 @@ test noise-5.2 {every device total of the synthetic file is found} -body {
 
 test noise-5.3 {a synthetic file less one device total fails} -body {
     set path [file join $scratch noise_synthetic_less_one.txt]
-    write_synthetic $path 1.0 onoise_n.xdut.xcore2.xr17.nr1
+    write_synthetic $path 1.0 onoise_n.xdut.xoutput.xcore2.xr17.nr1
     run_shares $path
 } -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *the 3202 device totals do not sum to the output noise (0.99975 of it)}
 
@@ -421,6 +421,17 @@ test noise-6.8 {a missing file fails} -body {
 test noise-6.9 {no file named fails} -body {
     exec [info nameofexecutable] $tool
 } -returnCodes error -match glob -result {usage: *}
+
+test noise-6.10 {stage 1's devices under names the groups do not know fail} -body {
+    set channel [open [file join $cases noise_parts_small.txt]]
+    set text [string map {xdut.xinput.xcore1. xdut.xcore1. xdut.xinput.xdac1. xdut.xdac1.} [read $channel]]
+    close $channel
+    set path [file join $scratch noise_parts_old_names.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    run_shares $path
+} -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *no device falls in group stage1}
 
 file delete -force $scratch
 cleanupTests

@@ -13,7 +13,8 @@ proc check {name} {
     variable tool
     variable cases
     set status [catch {exec tclsh $tool [file join $cases $name] \
-        [file join $cases core.sp] [file join $cases macro.sp]} output options]
+        [file join $cases core.sp] [file join $cases input_stage.sp] \
+        [file join $cases output_stage.sp]} output options]
     if {$status} {
         set status [lindex [dict get $options -errorcode] 2]
     }

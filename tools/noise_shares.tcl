@@ -8,9 +8,9 @@ namespace eval noise_shares {
     # resistor; devices that match no group are other (the macro's loads,
     # Lb and Cc, and the bench's wiring and reference compliance).
     variable groups {
-        stage1 {*.xdut.xcore1.* *.xdut.xdac1.*}
-        stage2 {*.xdut.xcore2.* *.xdut.xdac2.*}
-        input {*.xdut.xin.*}
+        stage1 {*.xdut.xinput.xcore1.* *.xdut.xinput.xdac1.*}
+        stage2 {*.xdut.xoutput.xcore2.* *.xdut.xoutput.xdac2.*}
+        input {*.xdut.xinput.xin.*}
         source {onoise_rsource}
     }
 }
@@ -112,6 +112,15 @@ proc noise_shares::shares {path} {
         set group [group_of $name]
         dict set powers $group [expr {[dict get $powers $group] + $power}]
         set total [expr {$total + $power}]
+    }
+
+    # Check every named group holds devices
+    # An empty one means the macro's instance names have moved from the
+    # patterns, and its noise would be counted as other.
+    foreach group {stage1 stage2 input source} {
+        if {[dict get $powers $group] == 0.0} {
+            return -code error "$path: no device falls in group $group"
+        }
     }
 
     # Check the devices account for the output noise

@@ -3,16 +3,18 @@
 # Reads build/layout/wires.txt, which layout/core.tcl writes, and the
 # schematic files that carry each wire as a lumped_line, and fails when a
 # wire is missing on either side or its length differs by more than the
-# file's last digit. Usage: tclsh wires.tcl WIRES CASCODE_CORE MACRO
+# file's last digit. Usage: tclsh wires.tcl WIRES CASCODE_CORE INPUT_STAGE
+# OUTPUT_STAGE
 
 source [file join [file dirname [file normalize [info script]]] lb_sweep.tcl]
 
-set usage "usage: tclsh wires.tcl WIRES CASCODE_CORE MACRO"
+set usage "usage: tclsh wires.tcl WIRES CASCODE_CORE INPUT_STAGE OUTPUT_STAGE"
 
 # Where each drawn wire stands in the schematic
 # Every stage's wires but its Lb lines stand in cascode_core, which both
-# stages share; the Lb lines are each stage's lb_len in the macro, and so are
-# the wires of stage 1's damping resistors.
+# stages share; the Lb lines are each stage's lb_len in the macro's section
+# that holds the stage, and so are the wires of stage 1's damping resistors
+# and Cc's feeds (section 1, input_stage).
 set stage_wires {
     fork_left_upper xfl1 len  fork_left_lower xfl2 len
     fork_right_upper xfr1 len fork_right_lower xfr2 len
@@ -20,10 +22,10 @@ set stage_wires {
     bar_e1 xbar1 len bar_e2 xbar2 len bar_e3 xbar3 len bar_e4 xbar4 len
     feed_e12 xfeed12 len feed_e34 xfeed34 len in_feed xinfeed len
 }
-set macro_wires {
-    stage1 {lb_left xcore1 lb_len lb_right xcore1 lb_len damp_left xdwl len damp_right xdwr len}
-    stage2 {lb_left xcore2 lb_len lb_right xcore2 lb_len}
-    core {out_cc xoutcc len interstage xinterstage len}
+set section_wires {
+    stage1 input {lb_left xcore1 lb_len lb_right xcore1 lb_len damp_left xdwl len damp_right xdwr len}
+    stage2 output {lb_left xcore2 lb_len lb_right xcore2 lb_len}
+    core input {out_cc xoutcc len interstage xinterstage len}
 }
 set tolerance 0.005
 
@@ -41,11 +43,11 @@ proc slurp {path} {
     return $text
 }
 
-if {[llength $argv] != 3} {
+if {[llength $argv] != 4} {
     puts stderr $usage
     exit 2
 }
-lassign $argv wires_path core_path macro_path
+lassign $argv wires_path core_path input_path output_path
 
 # Read the drawn lengths
 set drawn [dict create]
@@ -75,9 +77,10 @@ foreach cell {stage1 stage2} {
         dict set expected $cell $wire [list $core_path $instance $name]
     }
 }
-dict for {cell entries} $macro_wires {
+foreach {cell section entries} $section_wires {
+    set path [set ${section}_path]
     foreach {wire instance name} $entries {
-        dict set expected $cell $wire [list $macro_path $instance $name]
+        dict set expected $cell $wire [list $path $instance $name]
     }
 }
 set compared 0

@@ -108,7 +108,9 @@ phase on at fast_cold, mu falls to 0.982 near 283 GHz (`doc/crossings.md`).
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | microstrip as eight pi sections, with its length, impedance and Q |
 | match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads, stubs, series lines and DC blocks |
-| invar_dband | `spice/invar_dband.sp` | the macro: the blocks above, stage 1 with 36 um Lb lines and an lb_damp across each, stage 2 with 5 um ones, Lload1 (83 um), Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and coupling_cap with its drawn feeds |
+| input_stage | `spice/input_stage.sp` | section 1, from RFIN to stage 2's base: match_in, stage 1 with its bias_dac, 36 um Lb lines and an lb_damp across each, Lload1 (83 um), and coupling_cap with its drawn feeds |
+| output_stage | `spice/output_stage.sp` | section 2, from stage 2's base to RFOUT: stage 2 with its bias_dac and 5 um Lb lines, Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and match_out |
+| invar_dband | `spice/invar_dband.sp` | the macro: input_stage and output_stage joined at stage 2's base, where the real-number model cascades them |
 | stage, core | `spice/stage.sp`, `spice/core.sp` | the drawn placement's connectivity, for its LVS only: the same leaves joined by plain nets |
 
 `layout/core.tcl` draws the leaves and their placement in Magic (`make

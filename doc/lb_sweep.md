@@ -25,7 +25,7 @@ notes/lb_sweep_zero_inductance.md).
 (`mu_at_1p2_min`) and the smallest swept Lb at which either falls below 1
 (`lb_limit_ph`). It stops with an error if a file is missing, or if the
 bench's nominal Lb or stub length differs from stage 2's in
-`spice/invar_dband.sp`.
+`spice/output_stage.sp`.
 
 To redraw the figure below at fast_cold and slow_hot in both ranges, run
 `make lb-sweep`. For one corner, run
