@@ -1,0 +1,2 @@
+// Figures table with comments alone
+// No corner has figures here.
