@@ -21,6 +21,15 @@ test: venv
 	tclsh tests/all.tcl
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
+# model's figures table from the model bench's runs of one sign-off run
+model-figures:
+	tclsh tools/model_figures.tcl --run "$(LABEL)" $(RUN)/spec/model model/invar_dband_figures.svh
+
+# real-number model: testbench, model top, table checks and lint (make test runs it too)
+.PHONY: model-test
+model-test:
+	tclsh tests/model.test
+
 # main bench at the typical corner
 tone:
 	signoff sim $(CONFIG) tone --corner tt
@@ -58,6 +67,41 @@ layout:
 	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png \
 		"$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" \
 		build/layout/core.gds $(LEAVES:%=build/layout/%.gds)
+
+# datasheet curves of one sign-off run into doc/datasheet (needs gnuplot); the
+# core is rendered again from build/layout when it is there, else copied
+RUN ?= build/signoff/invar_dband
+LABEL ?= $(shell git describe --always --dirty 2>/dev/null || echo uncommitted), run of $(shell date -r $(RUN)/spec/table.md +%Y-%m-%d 2>/dev/null || echo unknown date)
+.PHONY: datasheet s2p model-figures
+datasheet:
+	tclsh tools/plot_datasheet.tcl --label "$(LABEL)" --python "$(KLAYOUT_PY)" \
+		--gds "$(if $(wildcard build/layout/core.gds),build/layout/core.gds $(LEAVES:%=build/layout/%.gds))" \
+		$(RUN) doc/datasheet
+
+# Touchstone file of each corner and range into build/s2p
+# The nominal lb_scale and gnd_scale fold the sp rows' own sweeps into one case
+# a corner and range. signoff sim exits with 1 when a row misses (S21 in the
+# low-power range against the high-gain limit), so each case's files are
+# checked here instead: a whole sp.s2p, and the S21 that sparam.tcl read.
+s2p:
+	rm -rf build/s2p
+	-signoff sim $(CONFIG) sp --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at hg=0,1 \
+		--at lb_scale=1 --at gnd_scale=1 --samples 0 -j 2 --out build/s2p_run
+	mkdir -p build/s2p
+	@commit="$$(git describe --always --dirty 2>/dev/null || echo uncommitted)"; \
+	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+		for hg in 1 0; do \
+			if [ $$hg = 1 ]; then range=hg; words="high-gain range"; else range=lp; words="low-power range"; fi; \
+			folder=build/s2p_run/spec/sp/$${corner}_gnd_scale_1.0_hg_$$hg.0_lb_scale_1.0; \
+			[ -s $$folder/sp.s2p ] && grep -q '^s21_db = ' $$folder/post.log \
+				|| { echo "s2p: $$folder has no sp.s2p, or its post.log no s21_db"; exit 1; }; \
+			target=build/s2p/invar_dband_$${corner}_$$range.s2p; \
+			{ echo "! invar-dband S-parameters, corner $$corner, $$words (RANGE = $$hg), commit $$commit"; \
+			  echo "! signoff sim sp of $$(date +%Y-%m-%d), on the schematic with the drawn core leaves extracted"; \
+			  cat $$folder/sp.s2p; } > $$target; \
+			echo "wrote $$target"; \
+		done; \
+	done
 
 clean:
 	rm -rf build spec

@@ -81,6 +81,35 @@ echo "nf_db = $&nf_db"
 * 16 digits keep the printed values' rounding out of that check.
 set numdgt = 15
 print all > noise_parts.txt
+
+* noise figure from 100 to 180 GHz for the datasheet
+* Without per-device parts ngspice leaves the integrated plot current, so the
+* spectrum is the plot before it. Point 40 is 140 GHz, and must give nf_db.
+echo "running .noise from 100 to 180 GHz"
+set nf_point = "$&nf_db"
+noise v(rfout) vsource lin 81 100g 180g
+setplot previous
+let sweep_points = 0
+let sweep_points = length(inoise_spectrum)
+if sweep_points ne 81
+  echo "error: the .noise sweep made no spectrum of 81 points"
+  quit 1
+end
+let nf_sweep_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_sweep_140 = nf_sweep_db[40]
+let sweep_agrees = 0
+let sweep_agrees = abs(frequency[40] - 140e9) lt 1 and abs(nf_sweep_140 - $nf_point) lt 1e-4
+if sweep_agrees eq 0
+  echo "error: the sweep's 140 GHz point gives $&nf_sweep_140 dB, not nf_db"
+  quit 1
+end
+
+* write frequency and noise figure
+set wr_vecnames
+set wr_singlescale
+set numdgt = 8
+wrdata nf_sweep.txt nf_sweep_db
+echo "wrote nf_sweep.txt, 81 points from 100 to 180 GHz"
 .endc
 
 .end
