@@ -51,7 +51,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # drawn core leaves into build/layout: Magic draws, KLayout adds EXTBlock and
-# renders build/layout/core_layout.png (copied by hand to doc/core_layout.png)
+# renders build/layout/core_layout.png (make datasheet renders the datasheet's copy)
 LEAVES := hbt_array emitter_net base_cap coupling_cap mirror lb_damp
 PLACED := stage1 stage2 core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -68,14 +68,15 @@ layout:
 		"$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" \
 		build/layout/core.gds $(LEAVES:%=build/layout/%.gds)
 
-# datasheet curves of one sign-off run into doc/datasheet (needs gnuplot); the
-# core is rendered again from build/layout when it is there, else copied
+# datasheet curves of one sign-off run into doc/datasheet (needs gnuplot), with
+# the core rendered from the layout that the run simulated (make layout first)
 RUN ?= build/signoff/invar_dband
+LAYOUT ?= build/layout
 LABEL ?= $(shell git describe --always --dirty 2>/dev/null || echo uncommitted), run of $(shell date -r $(RUN)/spec/table.md +%Y-%m-%d 2>/dev/null || echo unknown date)
 .PHONY: datasheet s2p model-figures
 datasheet:
 	tclsh tools/plot_datasheet.tcl --label "$(LABEL)" --python "$(KLAYOUT_PY)" \
-		--gds "$(if $(wildcard build/layout/core.gds),build/layout/core.gds $(LEAVES:%=build/layout/%.gds))" \
+		--gds "$(if $(wildcard $(LAYOUT)/core.gds),$(LAYOUT)/core.gds $(LEAVES:%=$(LAYOUT)/%.gds))" \
 		$(RUN) doc/datasheet
 
 # Touchstone file of each corner and range into build/s2p

@@ -258,12 +258,19 @@ test tool-1 {a missing input fails with its name and writes no image} -body {
     list $status [string match "*spec/sp/tt_hg_0: no such case folder*" $output] [images $out]
 } -result {1 1 {}}
 
+test tool-4 {without a GDS or a picture of the core the tool fails and writes no image} -body {
+    set out [file join $scratch tool_no_core_out]
+    lassign [run_tool [list --label "test run" [make_run tool_no_core] $out]] status output
+    list $status [lindex [split $output \n] end] [images $out]
+} -result {1 {plot_datasheet.tcl: no GDS given to render the core, and no picture to copy; run make layout first} {}}
+
 test tool-2 {without gnuplot the tool fails and says so} -body {
     set run [make_run tool_no_gnuplot]
     set out [file join $scratch tool_no_gnuplot_out]
     set empty [file join $scratch empty_path]
     file mkdir $empty
-    lassign [run_tool [list --label "test run" $run $out] $empty] status output
+    set picture [file join $cases core_picture.png]
+    lassign [run_tool [list --label "test run" --picture $picture $run $out] $empty] status output
     list $status [lindex [split $output \n] end] [images $out]
 } -result {1 {plot_datasheet.tcl: gnuplot is not on the PATH} {}}
 
@@ -276,12 +283,13 @@ test tool-3 {a label is needed} -body {
 # These need gnuplot, and fail without it.
 test plots-1 {a whole run gives six images of 640 pixels across} -body {
     set out [file join $scratch plots_out]
-    lassign [run_tool [list --label "test run" [make_run plots] $out]] status output
+    set picture [file join $cases core_picture.png]
+    lassign [run_tool [list --label "test run" --picture $picture [make_run plots] $out]] status output
     if {$status != 0} {
         return "exit $status: $output"
     }
     lmap name [images $out] {list $name [lindex [png_size [file join $out $name]] 0]}
-} -result {{core_layout.png 1200} {lb_sweep.png 640} {noise_figure.png 640} {s21_mismatch.png 640}\
+} -result {{core_layout.png 64} {lb_sweep.png 640} {noise_figure.png 640} {s21_mismatch.png 640}\
     {s_params.png 640} {stability.png 640}}
 
 file delete -force $scratch

@@ -288,6 +288,29 @@ proc model_bench::run_model {name figures_file corner range} {
     read_figures $log {model_s21_db model_nf_db model_s11_db model_s22_db model_idd_ma}
 }
 
+# S-parameters, supply current and noise factor of a two-port from 50 ohm
+# Returns {point idd_ma noise_factor}, the point at 140 GHz.
+proc model_bench::two_port {name title input output instance} {
+    variable dir
+    set ports [string map [list @IN@ $input @OUT@ $output @X@ $instance] {
+vport1 @IN@ 0 dc 0 ac 1 portnum 1 z0 50
+vport2 @OUT@ 0 dc 0 ac 1 portnum 2 z0 50
+@X@
+}]
+    set log [ngspice [deck ${name}_sp "$title, S-parameters at 140 GHz" $ports [sp_control $name.s2p]]]
+    set idd [dict get [read_figures $log idd_ma] idd_ma]
+    set point [point [file join $dir $name.s2p]]
+    set source [string map [list @IN@ $input @OUT@ $output @X@ $instance] {
+vsource source 0 dc 0 ac 1
+rsource source @IN@ 50
+rload @OUT@ 0 50 noisy=0
+@X@
+}]
+    set log [ngspice [deck ${name}_noise "$title, noise factor from 50 ohm at 140 GHz" $source \
+        [noise_control $output 50]]]
+    list $point $idd [dict get [read_figures $log noise_factor] noise_factor]
+}
+
 proc model_bench::main {} {
     variable dir
     variable root
@@ -305,22 +328,9 @@ proc model_bench::main {} {
     # Series block in section 2's port, 1 nF: -j1.1 mohm at 140 GHz
     set block 1e-9
 
-    # Section 1: S-parameters, then noise from 50 ohm
-    set deck [deck section1_sp "input_stage, S-parameters at 140 GHz" {
-vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vport2 b2 0 dc 0 ac 1 portnum 2 z0 50
-xsection rfin b2 vcc iref1 range 0 input_stage
-} [sp_control section1.s2p]]
-    set log [ngspice $deck]
-    set i1 [dict get [read_figures $log idd_ma] idd_ma]
-    set section1 [point [file join $dir section1.s2p]]
-    set deck [deck section1_noise "input_stage, noise factor from 50 ohm at 140 GHz" {
-vsource source 0 dc 0 ac 1
-rsource source rfin 50
-rload b2 0 50 noisy=0
-xsection rfin b2 vcc iref1 range 0 input_stage
-} [noise_control b2 50]]
-    set f1 [dict get [read_figures [ngspice $deck] noise_factor] noise_factor]
+    # Section 1 between 50 ohm ports
+    lassign [two_port section1 input_stage rfin b2 "xsection rfin b2 vcc iref1 range 0 input_stage"] \
+        section1 i1 f1
 
     # Section 2: S-parameters through the port's DC block
     # Stage 2 biases its own base, so each source reaches it through an ideal
@@ -391,21 +401,8 @@ xsection b2 rfout vcc iref2 range 0 output_stage
     }
 
     # The whole macro on transistors
-    set deck [deck macro_sp "invar_dband, S-parameters at 140 GHz" {
-vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
-} [sp_control macro.s2p]]
-    set log [ngspice $deck]
-    set idd [dict get [read_figures $log idd_ma] idd_ma]
-    set macro [point [file join $dir macro.s2p]]
-    set deck [deck macro_noise "invar_dband, noise factor from 50 ohm at 140 GHz" {
-vsource source 0 dc 0 ac 1
-rsource source rfin 50
-rload rfout 0 50 noisy=0
-xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
-} [noise_control rfout 50]]
-    set factor [dict get [read_figures [ngspice $deck] noise_factor] noise_factor]
+    lassign [two_port macro invar_dband rfin rfout "xdut rfin rfout vcc iref1 iref2 range 0 invar_dband"] \
+        macro idd factor
     set transistors [dict create \
         s21_db [sparam::magnitude_db [lindex $macro 2]] \
         nf_db [expr {10.0 * log10($factor)}] \

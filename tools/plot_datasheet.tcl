@@ -9,7 +9,7 @@ namespace eval datasheet {
     variable origin "on the schematic, drawn core leaves extracted"
     variable histogram_width_db 0.1
     variable size_warning 61440
-    variable usage "usage: tclsh plot_datasheet.tcl --label TEXT ?--gds FILES? ?--python EXE? RUN_FOLDER OUT_FOLDER"
+    variable usage "usage: tclsh plot_datasheet.tcl --label TEXT ?--gds FILES? ?--picture PNG? ?--python EXE? RUN_FOLDER OUT_FOLDER"
 }
 
 # Input errors
@@ -496,13 +496,16 @@ proc datasheet::plot_lb_sweep {data folder label image} {
 }
 
 # Drawn core, rendered again or copied
-proc datasheet::layout_image {gds python label image} {
+# A picture is copied only when no GDS is given, and one or the other must be.
+proc datasheet::layout_image {gds picture python label image} {
     variable here
     set root [file dirname $here]
     if {[llength $gds] == 0} {
-        set picture [file join $root doc core_layout.png]
+        if {$picture eq ""} {
+            fail "no GDS given to render the core, and no picture to copy; run make layout first"
+        }
         if {![file readable $picture]} {
-            fail "$picture: missing, and no GDS given to render the core"
+            fail "$picture: missing or unreadable"
         }
         file copy -force $picture $image
         puts "copied $picture to $image ([file size $image] bytes), no GDS given to render"
@@ -530,7 +533,7 @@ proc datasheet::terminal {} {
 
 proc datasheet::main {arguments} {
     variable usage
-    set settings [dict create --label "" --gds "" --python python3]
+    set settings [dict create --label "" --gds "" --picture "" --python python3]
     while {[string match --* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         if {![dict exists $settings $option] || [llength $arguments] == 0} {
@@ -551,6 +554,15 @@ proc datasheet::main {arguments} {
     # Read, then draw
     if {[catch {
         set data [read_run $run]
+        set core_sources [concat [dict get $settings --gds] [dict get $settings --picture]]
+        if {[llength $core_sources] == 0} {
+            fail "no GDS given to render the core, and no picture to copy; run make layout first"
+        }
+        foreach path $core_sources {
+            if {![file readable $path]} {
+                fail "$path: missing or unreadable"
+            }
+        }
         if {[auto_execok gnuplot] eq ""} {
             fail "gnuplot is not on the PATH"
         }
@@ -565,7 +577,8 @@ proc datasheet::main {arguments} {
             plot_stability $data $stem $terminal $label [file join $out stability.png]
             plot_mismatch $data $stem $terminal $label [file join $out s21_mismatch.png]
             plot_lb_sweep $data $stem $label [file join $out lb_sweep.png]
-            layout_image [dict get $settings --gds] [dict get $settings --python] $label \
+            layout_image [dict get $settings --gds] [dict get $settings --picture] \
+                [dict get $settings --python] $label \
                 [file join $out core_layout.png]
         } finally {
             file delete -force $stem

@@ -124,9 +124,11 @@ foreach case $cases {
 close $channel
 
 # Draw MAG above and the least mu below
-set corner_words [join $corners " and "]
+# Put the corners and the run on lines of their own
+# Five corners and a run's name overrun one line of a 640 pixel plot.
+set corner_words [join $corners ", "]
 set range_words [join $ranges " and "]
-set title "MAG and least mu against Lb, stage 2 alone, drawn leaves extracted\\n$corner_words, hg $range_words, run $run"
+set title "MAG and least mu against Lb, stage 2 alone, drawn leaves extracted\\n$corner_words, hg $range_words\\nrun $run"
 set curves_mag {}
 set curves_mu {}
 set index 0
