@@ -112,8 +112,9 @@ First review
      - The p1db steps stop two steps past compression, and the log keeps the
        model's safe-operating-area warnings.
      - p1db bench (stretch row ip1db_stretch). Its log shows stage 2's CB
-       units passing 1.6 V from about -28 dBm at tt, below compression
-       (note ``tone_vce_max``); listed in ``signoff/pending``.
+       units passing 1.6 V below compression (note ``tone_vce_max``); the
+       datasheet's absolute maximum ratings give the input power that keeps
+       every HBT within vce_max at each corner.
    * - 14
      - Base current is not compensated in current.
      - minor
@@ -333,8 +334,9 @@ fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
      - CB units pass vce_max from -24 dBm; the pending row quoted older
        figures.
      - minor
-     - Pending row updated.
-     - ``signoff/pending`` (cb_vce_max_swing).
+     - The datasheet states the input power that keeps every HBT within
+       vce_max, as an absolute maximum rating.
+     - p1db bench at the five corners (datasheet, absolute maximum ratings).
    * - 9
      - load_top_coupling misses at slow_cold (12.49 %), not fast_cold.
      - minor

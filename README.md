@@ -23,17 +23,17 @@ range for imaging or the low-power range for standby scanning.
 ## Results
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
-`signoff run signoff/invar_dband.toml` on 2026-12-23, on the circuit of commit
-44eab5f (the commits after it change documents only), at the five corners of
-the specification (tt; ss at 1.9 V and -20 C or 85 C; ff at 2.1 V and -20 C or
-85 C). In every figure the drawn leaves (hbt_array, emitter_net, base_cap,
-mirror and lb_damp in each stage, and coupling_cap) are their extracted
-netlists, capacitance only, and every wire between them is a lumped line of
-its drawn length. The matching networks, the load stubs, the bias DACs and
-each stage's decoupling are schematic. signoff labels such a mixed run "on the
-schematic". The model row waits for the model, and the rows not met stand in
-`signoff/pending` with their best figures. CI prints the same table from its
-own run of the final commit.
+`signoff run signoff/invar_dband.toml` on 2026-12-23, on commit d7391d8, at the
+five corners of the specification (tt; ss at 1.9 V and -20 C or 85 C; ff at
+2.1 V and -20 C or 85 C). In every figure the drawn leaves (hbt_array,
+emitter_net, base_cap, mirror and lb_damp in each stage, and coupling_cap) are
+their extracted netlists, capacitance only, and every wire between them is a
+lumped line of its drawn length. The matching networks, the load stubs, the
+bias DACs and each stage's decoupling are schematic. signoff labels such a
+mixed run "on the schematic". The rows not met stand in `signoff/pending`
+with their best figures. Both planted circuit faults were caught in that run.
+CI prints the same table from its own run of the final commit, and
+`doc/datasheet.md` gives the figures at every corner in both ranges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ own run of the final commit.
 | Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.34956 | dB | fast_cold hg=1, sigma of 40 samples | 0.18331 | 0.34956 | met on the schematic |
 | DC power, high-gain range, typical corner, from transient | at most 42 | 30.165 | mW | tt hg=1 | 30.165 | 30.165 | met on the schematic |
 | Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.082126 | % | slow_hot hg=1 | 0 | 0.082126 | met on the schematic |
-| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.087496 | dB | fast_cold hg=1 | 0.003509 | 0.087496 | met on the schematic |
 | Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1358 | dB | tt hg=1 | 6.1358 | 6.1358 | met on the schematic (stretch) |
 | Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.098 | dBm | tt hg=1 | -21.098 | -21.098 | met on the schematic (stretch) |
 | RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.5288 | % | slow_cold hg=0 | 4.2339 | 7.5288 | met on the schematic |
@@ -58,6 +58,10 @@ own run of the final commit.
 | Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 9.2205 | dB | fast_cold hg=1 | 6.8075 | 9.2205 | missed on the schematic (stretch) |
 | Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
 | Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
+| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.004869 | dB | slow_hot hg=1 | 0.000407 | 0.004869 | met on the schematic |
+| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.087496 | dB | fast_cold hg=1 | 0.003509 | 0.087496 | met on the schematic |
+| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.004869 | dB | slow_hot hg=1 | 0.000407 | 0.004869 | met on the schematic |
+| Stretch: stage 2 alone, lesser of mu and mu-prime from 1 to 300 GHz at 1.2 times its Lb, both ranges | at least 1 | 0.26538 |  | fast_cold hg=1 | 0.26538 | 1.0419 | missed on the schematic (stretch) |
 
 
 The same run's power bench gives the bias points below in the high-gain range
@@ -68,7 +72,7 @@ the DAC output that feeds the mirror reference, and the IREF1 pin).
 |---|---|---|---|---|---|
 | tt | 0.876 | 1.044 | 0.973 | 1.003 | 30.2 |
 | slow_cold | 0.715 | 1.104 | 1.036 | 0.824 | 28.3 |
-| slow_hot | 0.765 | 1.047 | 0.989 | 0.879 | 28.3 |
+| slow_hot | 0.765 | 1.047 | 0.989 | 0.879 | 28.2 |
 | fast_cold | 0.966 | 1.061 | 0.973 | 1.140 | 32.1 |
 | fast_hot | 1.039 | 0.981 | 0.901 | 1.194 | 32.4 |
 
@@ -131,16 +135,17 @@ in the script (`tests/faults/reference_pads_loop.patch`) must fail its LVS. In
 the macro's configuration every bench simulates the leaves' extracted netlists
 (capacitance only), joined by the drawn wires as lumped lines. Not drawn: the
 matching networks, the load stubs, the pads, the bias DACs, and the
-decoupling, divider and VCC branch of each stage. `doc/core_layout.png` shows
+decoupling, divider and VCC branch of each stage. `doc/datasheet/core_layout.png` shows
 the core and its leaves.
 
-![Drawn core: stage 1, Cc and stage 2, with the leaves](doc/core_layout.png)
+![Drawn core: stage 1, Cc and stage 2, with the leaves](doc/datasheet/core_layout.png)
 
 ## Getting started
 
 You need ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`), Tcl with
-tcllib, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only the last line of a
+tcllib, Python 3 with venv, Icarus Verilog and Verilator (the model's tests),
+gnuplot (the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only the last line of a
 `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list in `signoff/pending`.
 
@@ -164,6 +169,10 @@ Run the tests:
 | `make kick` | the kick bench at fast_cold, both ranges |
 | `make lb-sweep` | the Lb sweep at fast_cold and slow_hot in both ranges, plotted to `doc/lb_sweep.png` (needs gnuplot-nox) |
 | `make signoff` | `signoff run signoff/invar_dband.toml`, every row at every corner |
+| `make model-test` | the real-number model's testbench, planted slips in copies of the model, and its lint |
+| `make model-figures` | the model's figures table, `model/invar_dband_figures.svh`, from the model bench's runs in `RUN` (default `build/signoff/invar_dband`) |
+| `make datasheet` | the datasheet's curves in `doc/datasheet/` from the sign-off run in `RUN`, labelled `LABEL` |
+| `make s2p` | a Touchstone file for each corner and range in `build/s2p/` |
 
 CI (`.ci/run`) runs `make test`, `make layout`, and then `signoff run` on each
 configuration in `signoff/`, printing each one's `spec/table.md`.
@@ -186,6 +195,7 @@ compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
 | kick | transient: a 0.5 mA, 3 ps current pulse into the CB-base side of each Lb and into stage 2's base, `tools/kick.tcl` | ring_pct, the RF residue 1 ns after each kick over its peak |
 | lb_sweep | `.sp` of stage 2 alone, its Lb lines' length swept | MAG and least mu for each Lb (see `doc/lb_sweep.md`) |
 | bias_dac | transient of the DAC alone | output currents and headroom |
+| model | command bench (`tools/model_bench.tcl`): `.sp` and `.noise` at 140 GHz of each section alone (section 2 from four sources, for its noise parameters), the model in Icarus on those figures and on the committed table, and the whole macro | s21_err_db, nf_err_db, s11_err_db, s22_err_db, idd_err_pct, table_s21_err_db, table_nf_err_db, and each figure of the macro and the model |
 
 The project's own rows, beside the specification's, hold the in-band mu and
 mu-prime at 1.1 or more (Lb at 0.8, 1.0 and 1.2 times, both ranges, ground
@@ -210,13 +220,30 @@ scikit-rf's parsed S-matrices, compares it with the Tcl values, checks at every
 point that mu above 1 agrees with scikit-rf's K above 1 and |delta| below 1,
 and compares MAG with scikit-rf's `max_gain`.
 
+## Real-number model
+
+`model/invar_dband.sv` models the macro at 140 GHz for system simulations,
+with the RANGE pin and the corner as a parameter. It cascades the two
+sections' S-parameters and adds section 2's noise by Friis, at the source
+that section 1 presents and with section 1's available gain. Its figures come
+from `model/invar_dband_figures.svh`, which `make model-figures` writes from
+the model bench's runs of one sign-off run. `doc/datasheet.md` describes its
+ports, and `tests/invar_dband_tb.sv` is its self-checking testbench.
+
+## Planted faults
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/lb2_decimal_slip.patch` | stage 2's Lb lines typed 50 um instead of 5 um | mu |
+| `tests/faults/dac_reference_copied.patch` | the DAC's reference diode sized as an output unit, which cuts both stages' bias to a third | s21_hg |
+| `tests/faults/reference_pads_loop.patch` (core configuration) | the loop that draws hbt_array's via pads runs over the mirror reference's column too | LVS of hbt_array |
+
 ## Open items
 
 `signoff/pending` lists every row not met yet with its best figure, and every
-part of the specification not built yet: the real-number model and its
-planted fault, the datasheet, the parts of the macro outside the drawn core,
-the in-band mu margin, stage 2 alone at fast_cold, the CB units' vce_max
-swing, and the targets that the redesign set itself but did not reach.
+part of the specification not built yet: the parts of the macro outside the
+drawn core, the in-band mu margin, stage 2 alone at fast_cold, and the targets
+that the redesign set itself but did not reach.
 `doc/crossings.md` gives the runs at the crossings of the corners.
 Design failures met on the way are in `doc/notes/`, and
 `doc/design_review.rst` keeps the review findings with the run that covers

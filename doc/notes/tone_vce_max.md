@@ -21,5 +21,7 @@ output power, while the gain is still only 0.4 dB below its small-signal value.
 ## Fix
 
 None yet. The CB base divider sets the DC voltage; it moved from 0.90 to 0.93 of VCC for noise after these runs, which takes a little more from the CB, so a lower
-ratio buys swing above at the cost of CE headroom below. Until then the largest
-input that keeps every HBT within vce_max lies between -30 and -28 dBm at tt.
+ratio buys swing above at the cost of CE headroom below. The datasheet states
+the input that keeps every HBT within vce_max as an absolute maximum rating:
+-34 dBm, set by fast_cold, from the p1db bench at the five corners on commit
+d7391d8 (tt -24 dBm, slow_cold -20, slow_hot -14, fast_hot -28).
