@@ -162,8 +162,12 @@ Second review
      - The model's noise figure built from 50 ohm stage figures reads 7.6 dB
        where the cascade gives 6.0 dB.
      - serious
-     - Not built yet: the model. The rule is in its pending row.
-     - ``signoff/pending`` (model_s21).
+     - Fixed: the model takes section 2's noise figure at the source that
+       section 1 presents (its four noise parameters, fitted by the model
+       bench from four sources) and section 1's available gain; its noise
+       figure is within 0.005 dB of the transistors' at every corner.
+     - Rows model_s21 and model_nf; ``tests/model.test`` plants a noise
+       figure taken at 50 ohm in a copy of the model.
 
 Review of the first cut
 -----------------------
