@@ -1,7 +1,7 @@
 // Model bench top for invar_dband
 // Compile from the project root, then run with the range:
 //   iverilog -g2012 -s model_top -I model -DINVAR_DBAND_CORNER=\"tt\"
-//       -DINVAR_DBAND_FIGURES_FILE=\"/abs/path/figures.svh\"
+//       -DINVAR_DBAND_FIGURES_FILE=\"build/model/invar_dband_figures.svh\"
 //       -o build/model/model_top.vvp
 //       model/complex_math.sv model/invar_dband.sv benches/model_top.sv
 //   vvp -n build/model/model_top.vvp +RANGE=1

@@ -496,27 +496,16 @@ proc datasheet::plot_lb_sweep {data folder label image} {
 }
 
 # Drawn core, rendered again or copied
-# A picture is copied only when no GDS is given, and one or the other must be.
+# A picture is copied only when no GDS is given; main has checked that one or
+# the other is given and readable before anything was drawn.
 proc datasheet::layout_image {gds picture python label image} {
     variable here
-    set root [file dirname $here]
     if {[llength $gds] == 0} {
-        if {$picture eq ""} {
-            fail "no GDS given to render the core, and no picture to copy; run make layout first"
-        }
-        if {![file readable $picture]} {
-            fail "$picture: missing or unreadable"
-        }
         file copy -force $picture $image
         puts "copied $picture to $image ([file size $image] bytes), no GDS given to render"
         return
     }
-    foreach path $gds {
-        if {![file readable $path]} {
-            fail "$path: missing or unreadable"
-        }
-    }
-    set render [file join $root layout render.py]
+    set render [file join [file dirname $here] layout render.py]
     if {[catch {exec $python $render $image $label {*}$gds 2>@1} message]} {
         fail "layout/render.py: $message"
     }
