@@ -175,7 +175,11 @@ Run the tests:
 | `make s2p` | a Touchstone file for each corner and range in `build/s2p/` |
 
 CI (`.ci/run`) runs `make test`, `make layout`, and then `signoff run` on each
-configuration in `signoff/`, printing each one's `spec/table.md`.
+configuration in `signoff/`, printing each one's `spec/table.md`: the macro's
+(`invar_dband.toml`), the drawn core's (`invar_dband_core.toml`) and the
+crossing corners' (`invar_dband_crossings.toml`). The macro's and the crossing
+corners' configurations include the same cells and benches from
+`signoff/common/invar_dband_blocks.toml`, which is no configuration itself.
 
 ## Benches
 
@@ -244,7 +248,9 @@ ports, and `tests/invar_dband_tb.sv` is its self-checking testbench.
 part of the specification not built yet: the parts of the macro outside the
 drawn core, the in-band mu margin, stage 2 alone at fast_cold, and the targets
 that the redesign set itself but did not reach.
-`doc/crossings.md` gives the runs at the crossings of the corners.
+`doc/crossings.md` gives the runs at the crossings of the corners, and
+`signoff/invar_dband_crossings.toml` holds the specification's S-parameter,
+noise and stability rows at those four crossings in CI.
 Design failures met on the way are in `doc/notes/`, and
 `doc/design_review.rst` keeps the review findings with the run that covers
 each.

@@ -54,10 +54,27 @@ Each of the nine corners ran these cases:
 | kick | hg = 1 and hg = 0, Lb 1.2 times nominal |
 | coupling | hg = 1 and hg = 0 |
 
-To repeat a run, copy the cells and benches of `signoff/invar_dband.toml` into
-a scratch configuration, add the corner, and run one bench, for example:
+The four crossings are the corners of `signoff/invar_dband_crossings.toml`,
+which includes the same cells and benches as the macro's configuration
+(`signoff/common/invar_dband_blocks.toml`). To repeat a run at a crossing, run
+one bench of it, for example:
 
-    signoff sim cross.toml noise --corner ss_bcs --samples 0 -j 1 --at hg=1 --at lb_scale=1
+    signoff sim signoff/invar_dband_crossings.toml noise --corner ss_bcs --samples 0 -j 1 --at hg=1 --at lb_scale=1
+
+The runs with the excess phase on need a scratch configuration that gives
+`hbt_array` the edited netlist as its `extracted` one, as described above.
+
+## Crossings in CI
+
+CI runs `signoff run signoff/invar_dband_crossings.toml` on every landing. It
+holds the specification's rows on S21 and S11 in the high-gain range, the
+noise figure, mu and mu-prime from 1 to 300 GHz (both ranges, Lb at 0.8, 1.0
+and 1.2 times nominal) and S21 in the low-power range, at the specification's
+limits, and runs only the sp and noise benches that these rows use (28 runs,
+about a minute on two cores with `-j 2`). The in-band mu, the transient
+benches, the doubled ground return and the excess phase are not in it, and
+the runs on this page still stand for them. The rows that miss there are
+listed in `signoff/pending` under `invar_dband_crossings:spec:`.
 
 ## Results
 
