@@ -50,6 +50,25 @@ lb-sweep:
 signoff:
 	signoff run $(CONFIG)
 
+# S21 sigma at fast_cold and slow_hot over 200 samples of another draw, with its
+# 95 % interval, in build/mismatch/s21_sigma.txt
+# Seed 7 draws samples 70001 on, none of which the default draw of the
+# s21_sigma row shares. signoff sim exits with 1 when a row misses (the
+# in-band mu), so only a higher code stops here; sigma_interval.tcl then
+# refuses a run with another sample count or a missing corner.
+MISMATCH_SAMPLES ?= 200
+MISMATCH_SEED := 7
+MISMATCH_RUN := signoff sim $(CONFIG) sp --corner fast_cold,slow_hot --samples $(MISMATCH_SAMPLES) \
+	--seed $(MISMATCH_SEED) --at hg=1 --at lb_scale=1 --at gnd_scale=1
+.PHONY: mismatch
+mismatch:
+	rm -rf build/mismatch
+	$(MISMATCH_RUN) -j 2 --out build/mismatch/run; status=$$?; \
+		[ $$status -le 1 ] || { echo "mismatch: signoff sim exited with $$status"; exit 1; }
+	tclsh tools/sigma_interval.tcl --row s21_sigma --samples $(MISMATCH_SAMPLES) --corners fast_cold,slow_hot \
+		--label "$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d), drawn leaves extracted: $(MISMATCH_RUN)" \
+		build/mismatch/run/spec/values.csv build/mismatch/s21_sigma.txt
+
 # drawn core leaves into build/layout: Magic draws, KLayout adds EXTBlock and
 # renders build/layout/core_layout.png (make datasheet renders the datasheet's copy)
 LEAVES := hbt_array emitter_net base_cap coupling_cap mirror lb_damp

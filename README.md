@@ -173,6 +173,15 @@ Run the tests:
 | `make model-figures` | the model's figures table, `model/invar_dband_figures.svh`, from the model bench's runs in `RUN` (default `build/signoff/invar_dband`) |
 | `make datasheet` | the datasheet's curves in `doc/datasheet/` from the sign-off run in `RUN`, labelled `LABEL` |
 | `make s2p` | a Touchstone file for each corner and range in `build/s2p/` |
+| `make mismatch` | the sigma of S21 at 140 GHz at fast_cold and slow_hot over 200 samples of another draw (seed 7), with its 95 % interval, in `build/mismatch/s21_sigma.txt`; `MISMATCH_SAMPLES=10` makes a short run |
+
+`make mismatch` takes the sigma that signoff prints for the s21_sigma row in
+the run's `spec/values.csv`, the sample standard deviation, and
+`tools/sigma_interval.tcl` adds the chi-square interval for a standard
+deviation with n - 1 degrees of freedom, with the quantiles by the
+Wilson-Hilferty approximation (within 0.01 % of the exact interval at 200
+samples, and 0.5 % at 10). The tool fails when the run holds another sample
+count than the one asked, misses a corner, or has a line it cannot read.
 
 CI (`.ci/run`) runs `make test`, `make layout`, and then `signoff run` on each
 configuration in `signoff/`, printing each one's `spec/table.md`: the macro's
