@@ -16,6 +16,14 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd}
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased macro still passes some rows, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm terminations
 rin rfin 0 50
 rout rfout 0 50
@@ -33,6 +41,35 @@ iload 0 xdut.xoutput.top2 dc 0 ac 1
 
 .control
 set num_threads=1
+
+* check the operating point
+op
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit}) - v({$stage}.e{$unit})
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
+
 * sweep the band in 0.5 GHz steps
 ac lin 41 130g 150g
 let coupling = 100 * mag(v(xdut.xinput.top1)) / mag(v(xdut.xoutput.top2))

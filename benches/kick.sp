@@ -27,6 +27,14 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd}
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased macro still passes some rows, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm terminations
 rin rfin 0 50
 rout rfout 0 50
@@ -48,7 +56,14 @@ ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_ed
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) @ikick_bcb1[current] @ikick_bcb2[current] @ikick_b2[current]
+
+* keep the output, the kicks and the operating-point probes
+save v(rfout) @ikick_bcb1[current] @ikick_bcb2[current] @ikick_b2[current] i(vsupply)
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    save v({$stage}.m{$unit}) v({$stage}.e{$unit})
+  end
+end
 
 * Run from the operating point past the last window
 * The supply and RANGE carry their DC value, so the operating point is the
@@ -57,6 +72,33 @@ save v(rfout) @ikick_bcb1[current] @ikick_bcb2[current] @ikick_b2[current]
 * 0.1 ps moved ring_pct by under 1 % at fast_cold.
 echo "kick: transient of 4.6 ns, one kick each at bcb1, bcb2 and b2"
 tran 0.2p 4.6n 0 0.2p
+
+* check the operating point, the transient's first point
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)[0]
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit})[0] - v({$stage}.e{$unit})[0]
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
 
 * Resample on a uniform grid for tools/kick.tcl
 linearize v(rfout) @ikick_bcb1[current] @ikick_bcb2[current] @ikick_b2[current]

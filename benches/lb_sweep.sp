@@ -33,6 +33,14 @@ rcomp iref 0 10meg
 vrange rangedrv 0 dc {hg*vdd} pwl(0 0 100n {hg*vdd})
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased stage still reads as stable, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 5.5 : 2.75}
+.csparam idd_greatest_ma = {hg > 0.5 ? 12 : 6}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * stage 2 with its own bias, Lb lines, load stub and de-Q resistor
 xdac iref range ibias vcc 0 bias_dac
 * more Newton steps for the operating point, as in the sp bench
@@ -55,6 +63,39 @@ cblock2 port2 collector 1u
 * and the stub length in um for the post script.
 .control
 set num_threads=1
+
+* check the operating point
+* The Lb lines carry only the CB base current, so one check before the sweep
+* serves every length.
+op
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xcore
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit}) - v({$stage}.e{$unit})
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
+
+* sweep from the constants plot, where the loop's index lives
+destroy all
 let index = 0
 echo "! index factor lb_henry nominal_henry load_um" > lb_values.txt
 foreach factor 0 0.4 0.6 0.8 1.0 1.2 1.4 1.6 2.0 2.5 3.0

@@ -17,6 +17,14 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd} pwl(0 0 100n {hg*vdd})
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased macro still passes some rows, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm source, held at 290 K below
 * A .sp port's z0 is a noiseless conductance, so the source is a plain voltage
 * source behind a resistor at the standard noise temperature.
@@ -45,6 +53,33 @@ echo "finding the corner's temperature"
 op
 let source_offset = 16.85 - @rsource[temp]
 alter rsource dtemp = source_offset
+
+* check the operating point
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit}) - v({$stage}.e{$unit})
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
 
 * noise at 140 GHz, with each device's contribution
 echo "running .noise at 140 GHz"

@@ -23,6 +23,14 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd}
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased macro still passes some rows, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm source, tone ramped in over ten cycles
 bsource emf 0 v = {emf} * sin(6.283185307 * {frequency} * time) * min(time / {ramp}, 1)
 rsource emf rfin 50
@@ -42,7 +50,12 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(rfout)
+save v(emf) v(rfout) i(vsupply)
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    save v({$stage}.m{$unit}) v({$stage}.e{$unit})
+  end
+end
 
 * Step the power
 * 2 dB steps from -40 dBm. Once a step is 1 dB down, three 0.5 dB steps fill
@@ -61,6 +74,34 @@ while (past lt 2) and (power le 0)
   reset
   echo "p1db: step $&index at $&power dBm"
   tran 0.0714285714p 428.571428p 0 0.0714285714p
+
+  * check the operating point, the transient's first point
+  let idd_ma = 0
+  let inside = 0
+  let idd_ma = -1000 * i(vsupply)[0]
+  let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+  if inside eq 0
+    echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+    quit 1
+  end
+  let vce_low = 10
+  let vce_high = -10
+  foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+    foreach unit 1 2 3 4
+      let inside = 0
+      let vce = 0
+      let vce = v({$stage}.m{$unit})[0] - v({$stage}.e{$unit})[0]
+      let inside = (vce ge vce_least) and (vce le vce_greatest)
+      if inside eq 0
+        echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+        quit 1
+      end
+      let vce_low = min(vce_low, vce)
+      let vce_high = max(vce_high, vce)
+    end
+  end
+  echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
+
   wrdata p1db_step_{$&index}.txt v(emf) v(rfout)
 
   * Estimate the gain over the last ten cycles

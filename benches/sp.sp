@@ -17,6 +17,17 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd} pwl(0 0 100n {hg*vdd})
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased macro still reads as stable, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+* Its floor lies under a third of the bias, unlike the other benches', so that
+* a macro biased low still gives S-parameters and fails the gain rows on its
+* figures, which a stopped run would not.
+.csparam idd_least_ma = {hg > 0.5 ? 3.5 : 1.75}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
@@ -31,6 +42,36 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
 .control
 set num_threads=1
+
+* check the operating point
+op
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit}) - v({$stage}.e{$unit})
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
+
+* S-parameters from 1 to 300 GHz
 sp lin 300 1g 300g
 let Rbase=50
 wrs2p sp.s2p

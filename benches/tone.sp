@@ -23,6 +23,14 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd}
 rrange rangedrv range 100
 
+* operating-point window
+* An unbiased macro still passes some rows, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm source, tone ramped in over ten cycles
 bsource emf 0 v = {emf} * sin(6.283185307 * {frequency} * time) * min(time / {ramp}, 1)
 rsource emf rfin 50
@@ -41,7 +49,14 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(rfout) v(xdut.xinput.xcore1.m1) v(xdut.xinput.xcore1.e1) v(xdut.xoutput.xcore2.m1) v(xdut.xoutput.xcore2.e1)
+
+* keep the tone and the operating-point probes
+save v(emf) v(rfout) i(vsupply)
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    save v({$stage}.m{$unit}) v({$stage}.e{$unit})
+  end
+end
 
 * Run sixty cycles from the operating point
 * A step of a two-hundredth of a period keeps the gain within 0.02 dB of S21
@@ -50,11 +65,32 @@ save v(emf) v(rfout) v(xdut.xinput.xcore1.m1) v(xdut.xinput.xcore1.e1) v(xdut.xo
 echo "tone: transient of 60 cycles at 140 GHz"
 tran 0.0357142857p 428.571428p 0 0.0357142857p
 
-* CE collector-emitter voltage at the operating point
-let vce_ce1 = v(xdut.xinput.xcore1.m1)[0] - v(xdut.xinput.xcore1.e1)[0]
-let vce_ce2 = v(xdut.xoutput.xcore2.m1)[0] - v(xdut.xoutput.xcore2.e1)[0]
-echo "vce_ce1 = $&vce_ce1"
-echo "vce_ce2 = $&vce_ce2"
+* check the operating point, the transient's first point
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)[0]
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit})[0] - v({$stage}.e{$unit})[0]
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
 
 * Write the source and output for tools/tone.tcl
 wrdata tone.txt v(emf) v(rfout)

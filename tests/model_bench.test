@@ -103,6 +103,80 @@ test model-bench-12 {the bench outside signoff fails and says so} -body {
     list $status $message
 } -match glob -result {1 {model_bench: SIGNOFF_DIR is not set*}}
 
+# Supply window of an operating-point check
+proc supply_window {check} {
+    regexp {idd_ma ge (\S+)\) and \(idd_ma le (\S+)\)} $check -> least greatest
+    list $least $greatest
+}
+
+test model-bench-13 {the macro's check doubles the high-gain stage window and probes both stages} -body {
+    set check [model_bench::operating_point_check {xdut.xinput.xcore1 xdut.xoutput.xcore2} 1]
+    list [supply_window $check] [regexp {foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2\n} $check]
+} -result {{11.0 24} 1}
+
+test model-bench-14 {one stage in the low-power range takes the stage window alone} -body {
+    supply_window [model_bench::operating_point_check xsection.xcore2 0]
+} -result {2.75 6}
+
+# Run a check on a stand-in for one stage
+# Sources set each CE's collector and emitter, and a resistor the supply
+# current. Returns the run's outcome and the check's own line from its log.
+proc run_check {name milliamps collectors range} {
+    set model_bench::dir [file join $::scratch checks]
+    file mkdir $model_bench::dir
+    set lines [list "* check stand-in" "vsupply supply 0 dc 2" \
+        "rload supply 0 [expr {2.0 / ($milliamps * 1e-3)}]"]
+    set unit 0
+    foreach collector $collectors {
+        incr unit
+        lappend lines "vm$unit xsection.xcore1.m$unit 0 dc [expr {$collector + 0.05}]"
+        lappend lines "ve$unit xsection.xcore1.e$unit 0 dc 0.05"
+    }
+    lappend lines .control op {let idd_ma = -1000 * i(vsupply)} \
+        [model_bench::operating_point_check xsection.xcore1 $range] {echo "check passed"} .endc .end
+    set deck [file join $model_bench::dir $name.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    set outcome [expr {[catch {model_bench::ngspice $deck}] ? "stopped" : "ran"}]
+    set channel [open [file rootname $deck].log]
+    set said [lsearch -inline -regexp [split [read $channel] \n] {^(error|check passed)}]
+    close $channel
+    list $outcome $said
+}
+
+test model-bench-15 {a stage inside the window runs on} -body {
+    run_check inside 7.5 {0.9 0.9 0.9 0.9} 1
+} -result {ran {check passed}}
+
+test model-bench-16 {a supply current under the window stops the deck} -body {
+    run_check starved 5 {0.9 0.9 0.9 0.9} 1
+} -result {stopped {error: the supply draws 5 mA, outside 5.5 to 12 mA}}
+
+test model-bench-17 {a supply current over the window stops the deck, here the high-gain current in the low-power range} -body {
+    run_check range_stuck 7.5 {0.9 0.9 0.9 0.9} 0
+} -result {stopped {error: the supply draws 7.5 mA, outside 2.75 to 6 mA}}
+
+test model-bench-18 {one CE under the window stops the deck and is named} -body {
+    run_check low_vce 7.5 {0.9 0.9 0.45 0.9} 1
+} -result {stopped {error: CE unit 3 of xsection.xcore1 sits at 0.45 V, outside 0.5 to 1.3 V}}
+
+test model-bench-19 {one CE over the window stops the deck and is named} -body {
+    run_check high_vce 7.5 {1.35 0.9 0.9 0.9} 1
+} -result {stopped {error: CE unit 1 of xsection.xcore1 sits at 1.35 V, outside 0.5 to 1.3 V}}
+
+test model-bench-20 {a probe that names no node stops the deck} -body {
+    run_check missing_node 7.5 {0.9 0.9 0.9} 1
+} -match glob -result {stopped {error: CE unit 4 of xsection.xcore1 sits at * V, outside 0.5 to 1.3 V}}
+
+test model-bench-21 {a range other than 0 or 1 fails} -body {
+    model_bench::operating_point_check xsection.xcore1 2
+} -returnCodes error -result {model_bench: no supply window for range '2'}
+
+test model-bench-22 {a deck with no stage to check fails} -body {
+    model_bench::operating_point_check {} 1
+} -returnCodes error -result {model_bench: a deck needs one stage or more to check}
+
 # Made-up run folders, one figures line in each
 # Each entry is {corner range count}, count being the numbers after the range.
 proc runs {folder entries} {
@@ -173,7 +247,8 @@ test model-figures-4 {a corner outside the specification fails} -body {
     table [runs stray_corner [linsert [every_corner] 0 {nocorner 1 23}]]
 } -match glob -result {1 {*corner nocorner is not one of the specification's*}}
 
-foreach folder {whole no_fast_hot_low short_line stray_corner} {
+foreach folder {checks whole no_fast_hot_low short_line stray_corner} {
     file delete -force [file join $scratch $folder]
 }
 cleanupTests
+file delete -force $scratch

@@ -24,8 +24,10 @@ set env(SPICE_USERINIT_DIR) $scratch
 # Copy the bench around a pad
 # The copy keeps every line of the bench but two: the macro's include gives way
 # to the pads, and the macro's instance becomes the pad. Each pattern in drop
-# removes the lines it matches, and must match at least one.
-proc pad_deck {pad {drop {}}} {
+# removes the lines it matches, and must match at least one. Beside the pad
+# stand a noiseless draw of bias milliamperes from VCC and vce volts across
+# each CE unit's probe nodes, for the bench's operating-point check.
+proc pad_deck {pad {drop {}} {bias {15 0.9}}} {
     set channel [open $::bench]
     set lines [split [read $channel] \n]
     close $channel
@@ -35,7 +37,16 @@ proc pad_deck {pad {drop {}}} {
         return -code error "the bench has no single include and instance of the macro"
     }
     lset lines $include_at ".include $::pads"
-    lset lines $instance_at "xdut rfin rfout 0 $pad"
+    lassign $bias milliamps vce
+    set stand_in [list "xdut rfin rfout 0 $pad" \
+        "rbias vcc 0 [expr {2.0 / ($milliamps * 1e-3) - 0.5}] noisy=0"]
+    foreach stage {xdut.xinput.xcore1 xdut.xoutput.xcore2} number {1 2} {
+        foreach unit {1 2 3 4} {
+            lappend stand_in "vcollector${number}_$unit $stage.m$unit 0 dc $vce" \
+                "vemitter${number}_$unit $stage.e$unit 0 dc 0"
+        }
+    }
+    lset lines $instance_at [join $stand_in \n]
     foreach pattern $drop {
         set kept [lsearch -all -inline -not -regexp $lines $pattern]
         if {[llength $kept] == [llength $lines]} {
@@ -271,6 +282,14 @@ test noise-3.5 {a device left out of the 3 dB pad's vectors fails the shares} -b
     drop_lines [dict get $runs noise_pad_3db parts] $path {^onoise_r\.xdut\.xoutput\.xcore2\.rarm = }
     run_shares $path
 } -returnCodes error -match glob -result {noise_shares.tcl exited with 1: *the 9 device totals do not sum to the output noise*}
+
+test noise-3.6 {a supply current under the window stops the bench before its figures} -body {
+    figure [run_deck [pad_deck noise_pad_3db {} {5 0.9}]] nf_db
+} -returnCodes error -match glob -result {ngspice exited with 1: *error: the supply draws 5 mA, outside 11 to 24 mA*}
+
+test noise-3.7 {a CE over the window stops the bench and is named} -body {
+    figure [run_deck [pad_deck noise_pad_3db {} {15 1.35}]] nf_db
+} -returnCodes error -match glob -result {ngspice exited with 1: *error: CE unit 1 of xdut.xinput.xcore1 sits at 1.35 V, outside 0.5 to 1.3 V*}
 
 test noise-4.1 {a missing ngspice fails the run} -setup {
     set saved_path $env(PATH)

@@ -13,6 +13,13 @@ namespace eval model_bench {
     # noisy two-port; these lie 0.5 from the centre in three directions and
     # at the centre, so that the solve is well conditioned.
     variable sources {{0.0 0.0} {0.5 0.0} {0.0 0.5} {0.0 -0.5}}
+    # Operating-point window of each deck
+    # Supply current of one stage with its DAC in mA, in the high-gain range
+    # (1) and the low-power range (0), and each CE's collector-emitter voltage.
+    # A deck outside it stops with an error, as the benches' decks do
+    # (doc/notes/bench_bias_window.md gives the figures).
+    variable stage_ma {1 {5.5 12} 0 {2.75 6}}
+    variable vce_window {0.5 1.3}
 }
 
 # Complex arithmetic on {re im} pairs, beyond sparam's
@@ -160,13 +167,52 @@ proc model_bench::environment {name} {
     return $::env($name)
 }
 
+# Control lines that check an operating point
+# Each stage is a cascode_core instance path; the supply window is the
+# stage window times the number of stages.
+proc model_bench::operating_point_check {stages range} {
+    variable stage_ma
+    variable vce_window
+    if {[llength $stages] == 0} {
+        error "model_bench: a deck needs one stage or more to check"
+    }
+    if {![dict exists $stage_ma $range]} {
+        error "model_bench: no supply window for range '$range'"
+    }
+    lassign [dict get $stage_ma $range] least greatest
+    set count [llength $stages]
+    lassign $vce_window vce_least vce_greatest
+    string map [list @LEAST@ [expr {$count * $least}] @GREATEST@ [expr {$count * $greatest}] \
+        @VCE_LEAST@ $vce_least @VCE_GREATEST@ $vce_greatest @STAGES@ [join $stages]] {
+let inside = 0
+let inside = (idd_ma ge @LEAST@) and (idd_ma le @GREATEST@)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside @LEAST@ to @GREATEST@ mA"
+  quit 1
+end
+foreach stage @STAGES@
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit}) - v({$stage}.e{$unit})
+    let inside = (vce ge @VCE_LEAST@) and (vce le @VCE_GREATEST@)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside @VCE_LEAST@ to @VCE_GREATEST@ V"
+      quit 1
+    end
+  end
+end}
+}
+
 # Deck around one device under test
 # The surroundings are the sp and noise benches': supply through 1 nH and
 # 0.5 ohm of wiring, both reference currents with their compliance, the range
-# pin from a CMOS driver, and 500 Newton steps for the operating point.
-proc model_bench::deck {name title body control} {
+# pin from a CMOS driver, and 500 Newton steps for the operating point, which
+# is checked against the window before the analysis.
+proc model_bench::deck {name title body control stages} {
     variable dir
     variable root
+    variable range
     set path [file join $dir $name.sp]
     set channel [open $path w]
     puts $channel "* model bench: $title"
@@ -192,6 +238,7 @@ rrange rangedrv range 100
     puts $channel "op"
     puts $channel "let idd_ma = -1000 * i(vsupply)"
     puts $channel {echo "idd_ma = $&idd_ma"}
+    puts $channel [operating_point_check $stages $range]
     puts $channel $control
     puts $channel ".endc"
     puts $channel ".end"
@@ -290,14 +337,14 @@ proc model_bench::run_model {name figures_file corner range} {
 
 # S-parameters, supply current and noise factor of a two-port from 50 ohm
 # Returns {point idd_ma noise_factor}, the point at 140 GHz.
-proc model_bench::two_port {name title input output instance} {
+proc model_bench::two_port {name title input output instance stages} {
     variable dir
     set ports [string map [list @IN@ $input @OUT@ $output @X@ $instance] {
 vport1 @IN@ 0 dc 0 ac 1 portnum 1 z0 50
 vport2 @OUT@ 0 dc 0 ac 1 portnum 2 z0 50
 @X@
 }]
-    set log [ngspice [deck ${name}_sp "$title, S-parameters at 140 GHz" $ports [sp_control $name.s2p]]]
+    set log [ngspice [deck ${name}_sp "$title, S-parameters at 140 GHz" $ports [sp_control $name.s2p] $stages]]
     set idd [dict get [read_figures $log idd_ma] idd_ma]
     set point [point [file join $dir $name.s2p]]
     set source [string map [list @IN@ $input @OUT@ $output @X@ $instance] {
@@ -307,13 +354,14 @@ rload @OUT@ 0 50 noisy=0
 @X@
 }]
     set log [ngspice [deck ${name}_noise "$title, noise factor from 50 ohm at 140 GHz" $source \
-        [noise_control $output 50]]]
+        [noise_control $output 50] $stages]]
     list $point $idd [dict get [read_figures $log noise_factor] noise_factor]
 }
 
 proc model_bench::main {} {
     variable dir
     variable root
+    variable range
     variable sources
     variable frequency
     set dir [environment SIGNOFF_DIR]
@@ -329,8 +377,8 @@ proc model_bench::main {} {
     set block 1e-9
 
     # Section 1 between 50 ohm ports
-    lassign [two_port section1 input_stage rfin b2 "xsection rfin b2 vcc iref1 range 0 input_stage"] \
-        section1 i1 f1
+    lassign [two_port section1 input_stage rfin b2 "xsection rfin b2 vcc iref1 range 0 input_stage" \
+        xsection.xcore1] section1 i1 f1
 
     # Section 2: S-parameters through the port's DC block
     # Stage 2 biases its own base, so each source reaches it through an ideal
@@ -340,7 +388,7 @@ vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cblock p1 b2 @C@
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 xsection b2 rfout vcc iref2 range 0 output_stage
-}] [sp_control section2.s2p]]
+}] [sp_control section2.s2p] xsection.xcore2]
     set log [ngspice $deck]
     set i2 [dict get [read_figures $log idd_ma] idd_ma]
     set section2 [point [file join $dir section2.s2p]]
@@ -373,7 +421,7 @@ rload rfout 0 50 noisy=0
 xsection b2 rfout vcc iref2 range 0 output_stage
 }]
         set deck [deck section2_noise$index "output_stage, noise factor from $rs + j$xs ohm at 140 GHz" \
-            $body [noise_control rfout [format %.9g $rs]]]
+            $body [noise_control rfout [format %.9g $rs]] xsection.xcore2]
         set factor [dict get [read_figures [ngspice $deck] noise_factor] noise_factor]
         if {$blocked} {
             set xs [expr {$xs - 1.0 / ($omega * $block)}]
@@ -401,8 +449,8 @@ xsection b2 rfout vcc iref2 range 0 output_stage
     }
 
     # The whole macro on transistors
-    lassign [two_port macro invar_dband rfin rfout "xdut rfin rfout vcc iref1 iref2 range 0 invar_dband"] \
-        macro idd factor
+    lassign [two_port macro invar_dband rfin rfout "xdut rfin rfout vcc iref1 iref2 range 0 invar_dband" \
+        {xdut.xinput.xcore1 xdut.xoutput.xcore2}] macro idd factor
     set transistors [dict create \
         s21_db [sparam::magnitude_db [lindex $macro 2]] \
         nf_db [expr {10.0 * log10($factor)}] \

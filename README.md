@@ -182,7 +182,10 @@ configuration in `signoff/`, printing each one's `spec/table.md`.
 Each bench is a plain ngspice deck in `benches/` that includes the macro and
 drives it as a chip would: 50 ohm ports, IREF from current sources with their
 compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
-0.5 ohm of wiring.
+0.5 ohm of wiring. Before its figures, every deck that runs an operating point
+checks the supply current and each CE unit's collector-emitter voltage against
+a window stated near its top, and stops with an error outside it, so that a
+macro left unbiased never passes a row (`doc/notes/bench_bias_window.md`).
 
 | Bench | Analysis | Figures |
 |---|---|---|

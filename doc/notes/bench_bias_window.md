@@ -1,0 +1,85 @@
+# Benches: an unbiased macro passes rows
+
+## Failure
+
+The benches judged their rows on whatever operating point ngspice found. A
+macro with an IREF pin left open still met the kick's ring-down, the load-top
+coupling and the supply ripple rows, because an idle stage neither rings nor
+ripples, and a stage biased at a third of its current still reads as stable.
+At tt and fast_cold ngspice reaches the operating point only by dynamic gmin
+stepping, after the HBT model's temperature limiting has received a NaN, so a
+wrong point would have passed unseen.
+
+## Cause
+
+No bench checked its own bias.
+
+## Fix
+
+Each deck that runs an operating point (sp, noise, coupling, tone, kick, p1db,
+power, lb_sweep, and the decks that `tools/model_bench.tcl` writes) checks the
+supply current and the collector-emitter voltage of each of the eight CE units
+(m1 to m4 against e1 to e4 of each stage) before its figures. Outside its
+window it prints `error:` and quits with exit code 1, so that signoff voids
+the run. The transient benches check the first point of the transient, which
+is the operating point, and the power bench checks the end of its power-up.
+The window is stated once near the top of each deck.
+
+| Decks | Supply, high gain (mA) | Supply, low power (mA) | CE VCE (V) |
+|---|---|---|---|
+| noise, coupling, tone, kick, p1db, power, model bench (macro) | 11 to 24 | 5.5 to 12 | 0.5 to 1.3 |
+| sp | 3.5 to 24 | 1.75 to 12 | 0.5 to 1.3 |
+| lb_sweep, model bench (one section) | 5.5 to 12 | 2.75 to 6 | 0.5 to 1.3 |
+
+The sp deck's floor lies under a third of the bias. signoff counts a stopped
+run as a crash, and a crash catches no planted fault, so the DAC fault
+(`tests/faults/dac_reference_copied.patch`, which cuts both stages to a third)
+must reach the gain rows and fail them on its figures. A macro with one
+stage unbiased passes the sp deck's floor, and its run then fails in
+`tools/sparam.tcl`, which finds no point where |S21| reaches 0 dB (IREF1 left
+open, tt, both ranges).
+
+## Figures
+
+The windows come from the operating points below, from `signoff sim
+signoff/invar_dband.toml sp --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+--at hg=0,1 --samples 0` on the circuit of commit ac71305 with the drawn
+leaves extracted. The two stages sit at the same VCE to within 10 uV.
+
+| Corner | Supply, high gain (mA) | CE VCE, high gain (V) | Supply, low power (mA) | CE VCE, low power (V) |
+|---|---|---|---|---|
+| tt | 15.08 | 0.876 | 7.72 | 0.957 |
+| slow_cold | 14.88 | 0.715 | 7.58 | 0.811 |
+| slow_hot | 14.87 | 0.765 | 7.60 | 0.882 |
+| fast_cold | 15.28 | 0.966 | 7.83 | 1.028 |
+| fast_hot | 15.44 | 1.039 | 7.93 | 1.111 |
+
+Stage 2 alone in the lb_sweep bench draws 7.44 to 7.72 mA in the high-gain
+range and 3.79 to 3.97 mA in the low-power range at the same corners.
+
+The supply window leaves room for stage currents 25 % above these, and still
+fails a macro with one stage unbiased at that current (about 9.8 mA in the
+high-gain range and 5.1 mA in the low-power range). An unbiased stage's CE
+floats to 1.0 to 1.34 V, inside the VCE window, so the supply current is what
+catches it. The VCE window's floor of 0.5 V keeps each CE out of saturation,
+and its ceiling leaves each CB about half a volt at 1.9 V.
+
+## Runs that trip the check
+
+Each was run at tt in both ranges on a scratch copy of the project, not
+committed.
+
+| Slip in the copy | Benches | Result |
+|---|---|---|
+| `iref1` removed from every bench (IREF1 left open) | sp, noise, coupling, tone, kick, p1db, power, model | stopped: 7.62 mA (high gain), 3.93 mA (low power) against 11 and 5.5 mA; sp stopped too, with its floor then at 11 mA |
+| `iref` removed from the lb_sweep bench | lb_sweep | stopped: 0.077 mA and 0.066 mA |
+| CB-base divider's lower resistor 1.04 um long, not 10.4 um | sp, power | stopped: CE unit 1 of stage 1 at 0.23 V (high gain) and 0.29 V (low power) |
+| `tests/faults/dac_reference_copied.patch` | sp (row s21_hg, five corners) | ran at 5.14 to 5.40 mA; s21_hg failed at slow_hot with 6.55 dB, so the fault is caught |
+
+The last was run with `signoff run --only faults` on a scratch configuration
+that holds the sp bench, the s21_hg row and that fault alone, because the
+project's configuration reruns every row on a clean copy first. With the
+other benches' floor of 11 mA in the sp deck the fault's runs stopped, and
+signoff reported that no item of s21_hg went from pass to fail. The same
+scratch run with `tests/faults/lb2_decimal_slip.patch` and the mu row caught
+that fault too.
