@@ -50,28 +50,41 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(rfout) i(vsupply)
-foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
-  foreach unit 1 2 3 4
-    save v({$stage}.m{$unit}) v({$stage}.e{$unit})
-  end
-end
 
-* Step the power
-* 2 dB steps from -40 dBm. Once a step is 1 dB down, three 0.5 dB steps fill
-* the 2 dB below it, and one more 2 dB step ends the run, two steps past the
-* 1 dB point. If the gain never falls 1 dB, the steps end at 0 dBm and
-* tools/tone.tcl fails the run. At a step of a hundredth of a period ip1db
-* read 0.18 dB below a run at a six-hundredth, which takes six times as long.
+* Search for the 1 dB point
+* The first step, at -40 dBm, gives the small-signal gain, and the search
+* stops once two steps bracket the 1 dB point within 0.7 dB. tools/tone.tcl
+* interpolates the figure between them, and over 0.7 dB a straight line reads
+* within 0.03 dB of the gain curve at tt. Every power lies on a 0.1 dB grid,
+* because tools/tone.tcl names each step by it. A run without a 1 dB drop
+* ends at 0 dBm, and tools/tone.tcl fails it.
 let power = -40
 let index = 0
-let past = 0
-let fine = 0
-let crossing = 0
 let small = 0
-while (past lt 2) and (power le 0)
+let low_power = -40
+let low_drop = 0
+let high_power = 0
+let high_drop = 0
+let bracketed = 0
+let searching = 1
+let step_limit = 10
+let jump = 0
+let next = 0
+let span = 0
+while searching
   alterparam power_dbm = $&power
   reset
+
+  * keep the tone and the operating-point probes
+  * reset forgets the save list, and without one every node is kept.
+  save v(emf) v(rfout) i(vsupply)
+  foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+    foreach unit 1 2 3 4
+      save v({$stage}.m{$unit}) v({$stage}.e{$unit})
+    end
+  end
+  * A step of a hundredth of a period reads ip1db 0.18 dB below one of a
+  * six-hundredth, which takes six times as long.
   echo "p1db: step $&index at $&power dBm"
   tran 0.0714285714p 428.571428p 0 0.0714285714p
 
@@ -102,11 +115,12 @@ while (past lt 2) and (power le 0)
   end
   echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
 
+  * Write the step for tools/tone.tcl
   wrdata p1db_step_{$&index}.txt v(emf) v(rfout)
 
   * Estimate the gain over the last ten cycles
   * ngspice cannot call tools/tone.tcl between steps, so this single-bin
-  * DFT only decides when to stop; the figures come from the written files.
+  * DFT only steers the search; the figures come from the written files.
   linearize v(emf) v(rfout)
   let last = length(time) - 2
   let first = last - 999
@@ -120,32 +134,58 @@ while (past lt 2) and (power le 0)
   let drop = small - gain
   echo "p1db: gain estimate $&gain dB, $&drop dB below the first step"
 
-  * Choose the next power
-  if fine gt 0
-    let fine = fine - 1
-    if fine gt 0
-      let power = power + 0.5
-    else
-      let power = crossing + 2
+  * Narrow the bracket
+  if drop lt 1
+    if power ge low_power
+      let low_power = power
+      let low_drop = drop
     end
   else
-    if past gt 0
-      let past = past + 1
-      let power = power + 2
-    else
-      if drop ge 1
-        let past = 1
-        let crossing = power
-        let fine = 3
-        let power = power - 1.5
-      else
-        let power = power + 2
-      end
+    if (bracketed eq 0) or (power lt high_power)
+      let high_power = power
+      let high_drop = drop
+      let bracketed = 1
     end
   end
   let index = index + 1
+  let span = high_power - low_power
+  destroy all
+
+  * Choose the next power, or stop
+  * Below the point the next step lies where the drop would reach 1 dB if it
+  * grew with the input power, 1 to 12 dB higher. Inside the bracket it lies
+  * where the drop's logarithm, drawn straight between the ends, reaches 1 dB.
+  if bracketed
+    if span le 0.75
+      let searching = 0
+    else
+      if low_drop gt 0.01
+        let next = low_power - log10(low_drop) * span / log10(high_drop / low_drop)
+      else
+        let next = high_power - 10 * log10(high_drop)
+      end
+      let next = min(max(next, low_power + 0.1), high_power - 0.1)
+    end
+  else
+    if low_power ge 0
+      let searching = 0
+    else
+      let jump = 12
+      if low_drop gt 0.01
+        let jump = 10 * log10(1 / low_drop)
+      end
+      let next = min(low_power + min(max(jump, 1), 12), 0)
+    end
+  end
+  if searching
+    if index ge step_limit
+      echo "error: the 1 dB point is not bracketed within 0.7 dB after $&index steps"
+      quit 1
+    end
+    let power = floor(10 * next + 0.5) / 10
+  end
 end
-echo "p1db: $&index steps written"
+echo "p1db: $&index steps written, the 1 dB point between $&low_power and $&high_power dBm"
 .endc
 
 .end

@@ -244,6 +244,14 @@ test compression-9 {an unsettled step past the first one beyond the point is rep
     figures [list compression {*}$paths] ip1db_dbm
 } -match centi_db -result -34.5
 
+test compression-10 {steps in the p1db bench's search order, unevenly spaced, give the point between the bracket's ends} -body {
+    set paths {}
+    foreach power {-40 -28 -19.1 -21.4 -21.1 -21.0} gain {20 19.9 17.9 19.1 19.02 18.96} {
+        lappend paths [write_step search_[string map {- m . p} $power].txt $power $gain]
+    }
+    figures [list compression {*}$paths] {gain_at_m21p1 gain_at_m21 ip1db_dbm}
+} -match centi_db -result {19.02 18.96 -21.0667}
+
 # Safe-operating-area warnings
 test soa-1 {each instance is reported from the first step that passed vce_max} -body {
     lassign [run_tool [list compression --log [file join $cases tone_soa.log] \

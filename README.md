@@ -192,7 +192,7 @@ macro left unbiased never passes a row (`doc/notes/bench_bias_window.md`).
 | sp | `.sp` from 1 to 300 GHz, Touchstone through `tools/sparam.tcl` | s21_db, s11_db, s22_db, mag_db, mu_min, mu_prime_min, mu_inband_min, mu_prime_inband_min, peak_ghz, band_low_ghz, band_high_ghz, s21_spread_db |
 | noise | `.noise` at 140 GHz, source through 50 ohm at 290 K; shares by `tools/noise_shares.tcl` | nf_db and each stage's share |
 | tone | transient, -40 dBm at 140 GHz | gain_db |
-| p1db | transient, stepped input power | ip1db_dbm |
+| p1db | transient, input power stepped in a search for the 1 dB point (`doc/notes/p1db_run_time.md`) | ip1db_dbm |
 | power | transient power-up | pdc_mw, ripple_pct, bias voltages, the IREF1 pin's voltage |
 | coupling | `.ac` current into the top of Lload2, 130 to 150 GHz | top_coupling_pct |
 | kick | transient: a 0.5 mA, 3 ps current pulse into the CB-base side of each Lb and into stage 2's base, `tools/kick.tcl` | ring_pct, the RF residue 1 ns after each kick over its peak |

@@ -76,9 +76,11 @@ and 85 C).
 | Supply voltage VCC | 2.1 V |
 
 Above the input rating, the four common-base units of stage 2 swing past the
-kit model's vce_max of 1.6 V at fast_cold. The p1db bench steps the input by
-2 dB from -40 dBm and reports each npn13G2 that passes vce_max. The tt figures
-are from the sign-off run; the other corners are from `signoff sim
+kit model's vce_max of 1.6 V at fast_cold. On that commit the p1db bench
+stepped the input by 2 dB from -40 dBm and reported each npn13G2 that passed
+vce_max. The present bench searches for the 1 dB point in fewer and uneven
+steps, so it no longer gives these levels (`doc/notes/p1db_run_time.md`). The
+tt figures are from the sign-off run; the other corners are from `signoff sim
 signoff/invar_dband.toml p1db` at slow_cold, slow_hot, fast_cold and fast_hot
 on the same commit, in the high-gain range.
 
