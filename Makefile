@@ -30,6 +30,15 @@ model-figures:
 model-test:
 	tclsh tests/model.test
 
+# drawn leaves, when build/layout lacks them
+# Every bench simulates the leaves' extraction, so the bench targets draw them
+# first on a fresh clone. The picture is the last file that make layout writes.
+LAYOUT_DRAWN := build/layout/core_layout.png
+$(LAYOUT_DRAWN):
+	$(MAKE) layout
+
+tone kick sp noise power p1db lb-sweep signoff s2p: | $(LAYOUT_DRAWN)
+
 # main bench at the typical corner
 tone:
 	signoff sim $(CONFIG) tone --corner tt
@@ -59,7 +68,7 @@ KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
 .PHONY: layout
 layout:
 	mkdir -p build/layout
-	rm -f $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) build/layout/wires.txt
+	rm -f $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) build/layout/wires.txt build/layout/core_layout.png
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	tclsh tools/wires.tcl build/layout/wires.txt spice/cascode_core.sp spice/input_stage.sp spice/output_stage.sp

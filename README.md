@@ -149,13 +149,13 @@ project's sign-off command. Only the last line of a
 `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list in `signoff/pending`.
 
-Draw the leaves first, since every bench simulates their extraction:
-
-    make layout
-
 Run the main bench, the whole macro in transient at the typical corner:
 
     make tone
+
+Every bench simulates the drawn leaves' extraction, so each bench target
+draws them into `build/layout/` first when they are missing. After you change
+`layout/`, draw them again with `make layout`.
 
 Run the tests:
 
@@ -164,7 +164,7 @@ Run the tests:
 | Target | What it does |
 |---|---|
 | `make test` | Tcl tests of the extraction, the benches' measurements, the models and the layout's node-capacitance reader, then the scikit-rf cross-check |
-| `make layout` | draws the leaves into `build/layout/` |
+| `make layout` | draws the leaves into `build/layout/`, which the bench targets do first when it lacks them |
 | `make tone`, `make sp`, `make noise`, `make power`, `make p1db` | one bench at the typical corner |
 | `make kick` | the kick bench at fast_cold, both ranges |
 | `make lb-sweep` | the Lb sweep at fast_cold and slow_hot in both ranges, plotted to `doc/lb_sweep.png` (needs gnuplot-nox) |
