@@ -8,7 +8,7 @@ vsupply supply 0 dc {vdd}
 lwire supply wire 1n
 rwire wire vcc 0.5
 
-* reference currents and range pin
+* reference sinks, 50 uA out of each IREF pin to ground, and range pin
 iref1 iref1 0 50u
 rcomp1 iref1 0 10meg
 iref2 iref2 0 50u

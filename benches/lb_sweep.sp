@@ -25,7 +25,7 @@ vsupply supply 0 dc {vdd} pwl(0 0 100n {vdd})
 lwire supply wire 1n
 rwire wire vcc 0.5
 
-* reference current sunk by the chip, with its compliance
+* reference sink, 50 uA out of the DAC's IREF pin to ground, with its compliance
 iref iref 0 50u
 rcomp iref 0 10meg
 

@@ -7,7 +7,7 @@ vsupply supply 0 pwl(0 0 200n {vdd})
 lwire supply wire 1n
 rwire wire vcc 0.5
 
-* reference currents sunk by the chip, with their compliance
+* reference sinks, 50 uA out of each IREF pin to ground, with their compliance
 iref1 iref1 0 pwl(0 0 200n 50u)
 rcomp1 iref1 0 10meg
 iref2 iref2 0 pwl(0 0 200n 50u)

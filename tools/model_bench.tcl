@@ -206,9 +206,9 @@ end}
 
 # Deck around one device under test
 # The surroundings are the sp and noise benches': supply through 1 nH and
-# 0.5 ohm of wiring, both reference currents with their compliance, the range
-# pin from a CMOS driver, and 500 Newton steps for the operating point, which
-# is checked against the window before the analysis.
+# 0.5 ohm of wiring, a sink of 50 uA with its compliance at each IREF pin, the
+# range pin from a CMOS driver, and 500 Newton steps for the operating point,
+# which is checked against the window before the analysis.
 proc model_bench::deck {name title body control stages} {
     variable dir
     variable root

@@ -16,7 +16,7 @@ range for imaging or the low-power range for standby scanning.
                              (drawn lines in each core; Lb1 damped by lb_damp)
                                                  │top1                         │top2
   VCC ──── own branch and RF decoupling in each core ──────────────────────────┘
-  IREF1 ──[bias_dac]── ib1 ──► core 1 mirror      IREF2 ──[bias_dac]── ib2 ──► core 2 mirror
+  IREF1 ◄─[bias_dac]── ib1 ──► core 1 mirror      IREF2 ◄─[bias_dac]── ib2 ──► core 2 mirror
   RANGE ───────┴──────────────────────────────────────────────┘
 ```
 
@@ -94,7 +94,7 @@ phase on at fast_cold, mu falls to 0.982 near 283 GHz (`doc/crossings.md`).
 | RFOUT | RF output | DC ground through the output stub | 50 ohm, 12 fF pad |
 | VCC | supply | 1.9 to 2.1 V | every block |
 | GND | ground | 0 V | one substrate ground; every block's ground pin is named `vss`, because ngspice joins any node named `gnd` to node 0 |
-| IREF1, IREF2 | reference current | 0.82 V (slow_cold) to 1.19 V (fast_hot) | 50 uA sunk by the chip for each stage; the source that sinks it must work down to 0.82 V |
+| IREF1, IREF2 | reference current, out of the macro | 0.82 V (slow_cold) to 1.19 V (fast_hot) | 50 uA for each stage, sourced by the DAC's diode-connected PMOS reference from VCC; your circuit sinks it to ground and must hold 50 uA from 0.82 to 1.19 V at the pin |
 | RANGE | static control | VCC CMOS | 1 selects high gain, 0 low power |
 
 ## Blocks
@@ -180,8 +180,8 @@ configuration in `signoff/`, printing each one's `spec/table.md`.
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/` that includes the macro and
-drives it as a chip would: 50 ohm ports, IREF from current sources with their
-compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
+drives it as a chip would: 50 ohm ports, each IREF pin's 50 uA sunk to ground
+by a current source with its compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
 0.5 ohm of wiring. Before its figures, every deck that runs an operating point
 checks the supply current and each CE unit's collector-emitter voltage against
 a window stated near its top, and stops with an error outside it, so that a

@@ -28,7 +28,7 @@ schematic". No figure here is from a fully extracted macro.
                              └─Lb1───┘      Lload1       └─Lb2───┘         Lload2
                                                  │top1                         │top2
   VCC ──── own branch and RF decoupling in each stage ─────────────────────────┘
-  IREF1 ──[bias_dac]── ib1 ──► stage 1 mirror    IREF2 ──[bias_dac]── ib2 ──► stage 2 mirror
+  IREF1 ◄─[bias_dac]── ib1 ──► stage 1 mirror    IREF2 ◄─[bias_dac]── ib2 ──► stage 2 mirror
   RANGE ───────┴──────────────────────────────────────────────┘
   ◄──────────── input_stage (section 1) ────────►◄────── output_stage (section 2) ──────►
 ```
@@ -47,13 +47,16 @@ real-number model cascades the two sections.
 | RFOUT | RF output | DC ground through the output stub | 50 ohm output, 12 fF pad |
 | VCC | supply | 1.9 to 2.1 V | supply of both stages and both DACs |
 | VSS | ground | 0 V | common ground and substrate |
-| IREF1 | reference current | 0.82 to 1.19 V at the pin | 50 uA sunk by the macro for stage 1 |
-| IREF2 | reference current | 0.82 to 1.19 V at the pin | 50 uA sunk by the macro for stage 2 |
+| IREF1 | reference current, out | 0.82 to 1.19 V at the pin | 50 uA sourced by the macro for stage 1, to be sunk to ground |
+| IREF2 | reference current, out | 0.82 to 1.19 V at the pin | 50 uA sourced by the macro for stage 2, to be sunk to ground |
 | RANGE | static control | CMOS, 0 or VCC | 1 selects the high-gain range, 0 the low-power range |
 
-Both RF pins sit at DC ground, so you need no DC block on the board side. The
-reference currents come from your bias source. It must hold 50 uA while its
-pin sits between 0.82 V (slow_cold) and 1.19 V (fast_hot).
+Both RF pins sit at DC ground, so you need no DC block on the board side.
+Each IREF pin is the drain and gate of its DAC's diode-connected PMOS
+reference, whose source is at VCC, so the macro sources the reference current
+out of the pin. Your bias circuit sets it by sinking 50 uA from each pin to
+ground, and it must hold 50 uA while the pin sits between 0.82 V (slow_cold)
+and 1.19 V (fast_hot). A pin left open leaves its stage unbiased.
 
 ## Operating conditions
 
@@ -61,7 +64,7 @@ pin sits between 0.82 V (slow_cold) and 1.19 V (fast_hot).
 |---|---|---|---|---|
 | Supply voltage VCC | 1.9 | 2.0 | 2.1 | V |
 | Temperature | -20 | 27 | 85 | C |
-| IREF1, IREF2 | | 50 | | uA |
+| IREF1, IREF2, sunk from each pin to ground | | 50 | | uA |
 | RF frequency | | 140 | | GHz |
 
 The sign-off corners are tt (typical, 2.0 V, 27 C), slow_cold and slow_hot
