@@ -16,7 +16,7 @@ range for imaging or the low-power range for standby scanning.
                              (drawn lines in each core; Lb1 damped by lb_damp)
                                                  │top1                         │top2
   VCC ──── own branch and RF decoupling in each core ──────────────────────────┘
-  IREF1 ──[bias_dac]── ib1 ──► core 1 mirror      IREF2 ──[bias_dac]── ib2 ──► core 2 mirror
+  IREF1 ◄─[bias_dac]── ib1 ──► core 1 mirror      IREF2 ◄─[bias_dac]── ib2 ──► core 2 mirror
   RANGE ───────┴──────────────────────────────────────────────┘
 ```
 
@@ -94,7 +94,7 @@ phase on at fast_cold, mu falls to 0.982 near 283 GHz (`doc/crossings.md`).
 | RFOUT | RF output | DC ground through the output stub | 50 ohm, 12 fF pad |
 | VCC | supply | 1.9 to 2.1 V | every block |
 | GND | ground | 0 V | one substrate ground; every block's ground pin is named `vss`, because ngspice joins any node named `gnd` to node 0 |
-| IREF1, IREF2 | reference current | 0.82 V (slow_cold) to 1.19 V (fast_hot) | 50 uA sunk by the chip for each stage; the source that sinks it must work down to 0.82 V |
+| IREF1, IREF2 | reference current, out of the macro | 0.82 V (slow_cold) to 1.19 V (fast_hot) | 50 uA for each stage, sourced by the DAC's diode-connected PMOS reference from VCC; your circuit sinks it to ground and must hold 50 uA from 0.82 to 1.19 V at the pin |
 | RANGE | static control | VCC CMOS | 1 selects high gain, 0 low power |
 
 ## Blocks
@@ -149,13 +149,13 @@ project's sign-off command. Only the last line of a
 `signoff run`, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list in `signoff/pending`.
 
-Draw the leaves first, since every bench simulates their extraction:
-
-    make layout
-
 Run the main bench, the whole macro in transient at the typical corner:
 
     make tone
+
+Every bench simulates the drawn leaves' extraction, so each bench target
+draws them into `build/layout/` first when they are missing. After you change
+`layout/`, draw them again with `make layout`.
 
 Run the tests:
 
@@ -164,7 +164,7 @@ Run the tests:
 | Target | What it does |
 |---|---|
 | `make test` | Tcl tests of the extraction, the benches' measurements, the models and the layout's node-capacitance reader, then the scikit-rf cross-check |
-| `make layout` | draws the leaves into `build/layout/` |
+| `make layout` | draws the leaves into `build/layout/`, which the bench targets do first when it lacks them |
 | `make tone`, `make sp`, `make noise`, `make power`, `make p1db` | one bench at the typical corner |
 | `make kick` | the kick bench at fast_cold, both ranges |
 | `make lb-sweep` | the Lb sweep at fast_cold and slow_hot in both ranges, plotted to `doc/lb_sweep.png` (needs gnuplot-nox) |
@@ -193,16 +193,19 @@ corners' configurations include the same cells and benches from
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/` that includes the macro and
-drives it as a chip would: 50 ohm ports, IREF from current sources with their
-compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
-0.5 ohm of wiring.
+drives it as a chip would: 50 ohm ports, each IREF pin's 50 uA sunk to ground
+by a current source with its compliance, RANGE at hg times VCC through 100 ohm, and VCC through 1 nH and
+0.5 ohm of wiring. Before its figures, every deck that runs an operating point
+checks the supply current and each CE unit's collector-emitter voltage against
+a window stated near its top, and stops with an error outside it, so that a
+macro left unbiased never passes a row (`doc/notes/bench_bias_window.md`).
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | sp | `.sp` from 1 to 300 GHz, Touchstone through `tools/sparam.tcl` | s21_db, s11_db, s22_db, mag_db, mu_min, mu_prime_min, mu_inband_min, mu_prime_inband_min, peak_ghz, band_low_ghz, band_high_ghz, s21_spread_db |
 | noise | `.noise` at 140 GHz, source through 50 ohm at 290 K; shares by `tools/noise_shares.tcl` | nf_db and each stage's share |
 | tone | transient, -40 dBm at 140 GHz | gain_db |
-| p1db | transient, stepped input power | ip1db_dbm |
+| p1db | transient, input power stepped in a search for the 1 dB point (`doc/notes/p1db_run_time.md`) | ip1db_dbm |
 | power | transient power-up | pdc_mw, ripple_pct, bias voltages, the IREF1 pin's voltage |
 | coupling | `.ac` current into the top of Lload2, 130 to 150 GHz | top_coupling_pct |
 | kick | transient: a 0.5 mA, 3 ps current pulse into the CB-base side of each Lb and into stage 2's base, `tools/kick.tcl` | ring_pct, the RF residue 1 ns after each kick over its peak |
