@@ -42,7 +42,7 @@ rrange rangedrv range 100
 .csparam vce_greatest = 1.3
 
 * stage 2 with its own bias, Lb lines, load stub and de-Q resistor
-xdac iref range ibias vcc 0 bias_dac
+xdac iref range ibias vcc 0 bias_dac units=7
 * more Newton steps for the operating point, as in the sp bench
 .option itl1=500
 

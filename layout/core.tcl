@@ -85,7 +85,7 @@ set size [dict create \
     rref_l    0.5  \
     cc_side   3.9  \
     cc_stub   1.0  \
-    ls1       36.0 \
+    ls1       24.0 \
     ls2       5.0  \
     dp_w      3.0  \
     dp_l      0.5  \

@@ -1,6 +1,8 @@
 * Bias current DAC with range pin
 
-.subckt bias_dac iref range out vcc vss
+* units: output units in each half, 150 uA each; the mirror multiplies the
+* output by four
+.subckt bias_dac iref range out vcc vss units=5
 
 * Reference diode
 * Every current device is built of the same 10u x 2u finger, so the 1:3 ratio of
@@ -11,24 +13,18 @@
 * Forty fixed-seed samples of the kit's mismatch sections gave 0.30 % at tt.
 xreference iref iref vcc vcc sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 50 uA at VSG 0.99 V, vdsat 0.25 V (tt)
 
-* Always-on units, 0.75 mA
+* Always-on half
 * Half the output stays on in the low-power range: at 40 % the slow_hot gain
-* fell to 8.4 to 8.8 dB, below the 9 dB the specification asks there.
-xfixed1 out iref vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xfixed2 out iref vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xfixed3 out iref vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xfixed4 out iref vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xfixed5 out iref vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
+* fell to 8.4 to 8.8 dB, below the 9 dB the specification asks there. Each
+* half is units output units of three reference fingers (150 uA) drawn as one
+* device of units times 18 fingers.
+xfixed out iref vcc vcc sg13_hv_pmos w={units*180e-6} l=2u ng={units*18} as={units*37.2e-12} ad={units*34.2e-12} ps={units*207.44e-6} pd={units*186.84e-6} $ units times 150 uA
 
-* Switched units, 0.75 mA in the high-gain range
+* Switched half, on in the high-gain range
 * A switched unit is turned off by pulling its gate to VCC rather than by a series
 * switch in its drain, so the output keeps the whole VCC - VOUT (0.7 V at slow_cold)
 * against a vdsat of 0.25 V.
-xswitched1 out gate_switched vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xswitched2 out gate_switched vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xswitched3 out gate_switched vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xswitched4 out gate_switched vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
-xswitched5 out gate_switched vcc vcc sg13_hv_pmos w=180u l=2u ng=18 as=37.2p ad=34.2p ps=207.44u pd=186.84u $ 150 uA, three reference fingers
+xswitched out gate_switched vcc vcc sg13_hv_pmos w={units*180e-6} l=2u ng={units*18} as={units*37.2e-12} ad={units*34.2e-12} ps={units*207.44e-6} pd={units*186.84e-6} $ units times 150 uA
 
 * Gate switch
 * The bias line sits at 0.8 to 1.2 V, where neither half alone is on at every

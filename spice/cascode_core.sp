@@ -94,11 +94,15 @@ xer34 er34 vss lumped_l l={0.5p*gnd_scale} q=20
 * mirror: R_B, its four copies in the reference's base path, and R_E_ref
 xmirror ibias ina rb4 eref gs mirror
 
-* CB-base divider, 0.93 of VCC at 55 uA
-* 0.93 rather than 0.86 gives the CE 0.15 V more, which cut slow_hot's noise
-* figure by 0.3 dB, and still leaves the CB 0.9 V at fast_hot
-xrdt vcc cbt gs rhigh w=0.5u l=0.7u
-xrdb cbt gs gs rhigh w=0.5u l=10.4u
+* CB-base divider, 0.98 of VCC at 55 uA
+* At 1.9 V and 85 C both devices of the cascode sit near quasi-saturation, so
+* the divider shares the stack rather than favouring the CB: at 0.98 the CE
+* and the CB each keep about 0.9 V at slow_hot (0.77 and 1.05 V at 0.93),
+* S21 there rises 0.1 dB, the noise figure falls 0.1 dB, and S21 moves less
+* with VCC (0.51 dB from 1.9 to 2.1 V at slow_hot against 0.77 dB). The CB
+* keeps 0.86 V at fast_hot.
+xrdt vcc cbt gs rhigh w=2u l=0.9u $ 0.7 kohm, wide so that its heads add little
+xrdb cbt gs gs rhigh w=0.5u l=11.5u $ 34.3 kohm
 
 * mirror node decoupling
 * 1 pF keeps the reference's noise and the DAC off the RF base

@@ -8,22 +8,24 @@
 xin rfin b1 vss match_in
 
 * stage 1 and its bias
-xdac1 iref1 range ib1 vcc vss bias_dac
+xdac1 iref1 range ib1 vcc vss bias_dac units=5
 * Lb is drawn inside the stage as two lines of lb_len um (lb_scale sweeps it)
-* 36 um lines raise S21 at slow_hot by about 0.7 dB and lower the noise figure
-* there by about 0.1 dB against 12 um ones, but without damping they bring a
-* resonance near 300 GHz below 1 in mu
-xcore1 b1 c1 bcb1 bcbr1 cbt1 cbtr1 top1 vcc ib1 vss cascode_core lb_len={36*lb_scale}
+* 24 um lines: the longer the line, the more S21 at slow_hot and the worse S11
+* at fast_cold, where the base resonator's negative resistance is largest
+* (36 um: 13.52 and -8.77 dB with stage 2 at 2.1 mA a unit; 24 um: 13.41 and
+* -10.02 dB; 12 um: 0.2 dB less S21 again). Without damping the lines bring a
+* resonance near 300 GHz below 1 in mu.
+xcore1 b1 c1 bcb1 bcbr1 cbt1 cbtr1 top1 vcc ib1 vss cascode_core lb_len={24*lb_scale}
 
 * damping of stage 1's Lb lines, one resistor across each
-* About 66 ohm: at 140 GHz a line of 36 um is j13 ohm, so the resistor adds
+* About 66 ohm: at 140 GHz a line of 24 um is j9 ohm, so the resistor adds
 * little loss there, and more towards 300 GHz, where it holds mu above 1 up to
 * 450 GHz with the ground returns doubled. Each sits by its fork bar, with a
 * narrow TopMetal1 wire beside the Lb line back to the bus end (lb_scale
 * scales it with the line).
-xdwl bcb1 dal vss lumped_line len={36.68*lb_scale} z0=80 q=20
+xdwl bcb1 dal vss lumped_line len={24.68*lb_scale} z0=80 q=20
 xdampl dal cbt1 vss lb_damp
-xdwr bcbr1 dar vss lumped_line len={36.68*lb_scale} z0=80 q=20
+xdwr bcbr1 dar vss lumped_line len={24.68*lb_scale} z0=80 q=20
 xdampr dar cbtr1 vss lb_damp
 
 * load stub, shunt arm of the interstage L-section

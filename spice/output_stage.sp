@@ -5,7 +5,11 @@
 .subckt output_stage b2 rfout vcc iref2 range vss
 
 * stage 2 and its bias
-xdac2 iref2 range ib2 vcc vss bias_dac
+* 2.1 mA a unit, against stage 1's 1.5 mA: with the CE's collector-emitter
+* voltage at 0.9 V at slow_hot, the extra current raises S21 there by 0.2 dB
+* and the low-power range's by 0.9 dB, and moves the fast corners' peak down
+* to 140 GHz, where the sigma of S21 at fast_cold falls from 0.33 to 0.26 dB
+xdac2 iref2 range ib2 vcc vss bias_dac units=7
 xcore2 b2 c2 bcb2 bcbr2 cbt2 cbtr2 top2 vcc ib2 vss cascode_core lb_len={5*lb_scale}
 
 * load stub, 155 um, shunt arm of the output L-section
