@@ -23,46 +23,56 @@ range for imaging or the low-power range for standby scanning.
 ## Results
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
-`signoff run signoff/invar_dband.toml` on 2026-12-23, on commit d7391d8, at the
-five corners of the specification (tt; ss at 1.9 V and -20 C or 85 C; ff at
-2.1 V and -20 C or 85 C). In every figure the drawn leaves (hbt_array,
-emitter_net, base_cap, mirror and lb_damp in each stage, and coupling_cap) are
-their extracted netlists, capacitance only, and every wire between them is a
-lumped line of its drawn length. The matching networks, the load stubs, the
-bias DACs and each stage's decoupling are schematic. signoff labels such a
-mixed run "on the schematic". The rows not met stand in `signoff/pending`
-with their best figures. Both planted circuit faults were caught in that run.
-CI prints the same table from its own run of the final commit, and
-`doc/datasheet.md` gives the figures at every corner in both ranges.
+`signoff run signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of
+commit 69ffdf4, at the five corners of the specification. In every figure the
+drawn leaves are their extracted netlists, capacitance only, and every wire
+between them is a lumped line of its drawn length; the matching networks, the
+load stubs, the bias DACs and each stage's decoupling are schematic, so
+signoff labels the run "on the schematic". The rows not met stand in
+`signoff/pending` with their best figures and attempts. Both planted circuit
+faults were caught in that run, and the core configuration signed off
+(SIGNOFF PASS). The crossing configuration met all six of its rows; its noise
+figure at ss transistors with bcs passives reads 8.997 dB.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.809 | dB | tt hg=1 | 22.809 | 22.809 | met on the schematic |
-| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.271 | dB | slow_hot hg=1 | 13.271 | 31.167 | met on the schematic |
-| S21 at 140 GHz, high-gain range | at least 13 | 13.302 | dB | slow_hot hg=1 | 13.302 | 31.176 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9682 | dB | slow_hot hg=1 | 4.3533 | 8.9682 | met on the schematic |
-| S11 at 140 GHz, high-gain range | at most -8 | -8.509 | dB | fast_cold hg=1 | -12.434 | -8.509 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.796 | dB | tt hg=1 | 22.796 | 22.796 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.374 | dB | slow_hot hg=1 | 13.374 | 30.972 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 13.408 | dB | slow_hot hg=1 | 13.408 | 30.989 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9175 | dB | slow_hot hg=1 | 4.3519 | 8.9175 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -10.045 | dB | fast_cold hg=1 | -13.448 | -10.045 | met on the schematic |
 | Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
-| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | fast_cold hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
-| S21 at 140 GHz, low-power range | at least 9 | 9.9943 | dB | slow_hot hg=0 | 9.9943 | 27.66 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.34956 | dB | fast_cold hg=1, sigma of 40 samples | 0.18331 | 0.34956 | met on the schematic |
-| DC power, high-gain range, typical corner, from transient | at most 42 | 30.165 | mW | tt hg=1 | 30.165 | 30.165 | met on the schematic |
-| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.082126 | % | slow_hot hg=1 | 0 | 0.082126 | met on the schematic |
-| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.087496 | dB | fast_cold hg=1 | 0.003509 | 0.087496 | met on the schematic |
-| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1358 | dB | tt hg=1 | 6.1358 | 6.1358 | met on the schematic (stretch) |
-| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -21.098 | dBm | tt hg=1 | -21.098 | -21.098 | met on the schematic (stretch) |
-| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.5288 | % | slow_cold hg=0 | 4.2339 | 7.5288 | met on the schematic |
-| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001027 | % | fast_cold hg=0 lb_scale=1.2 | 0.00101 | 0.001027 | met on the schematic |
-| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0736 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0736 | 1.1774 | missed on the schematic |
-| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.219 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.219 | 2.8027 | met on the schematic |
-| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 9.2205 | dB | fast_cold hg=1 | 6.8075 | 9.2205 | missed on the schematic (stretch) |
+| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | tt hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 10.787 | dB | slow_hot hg=0 | 10.787 | 28.093 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.39389 | dB | fast_cold hg=1, sigma of 40 samples | 0.20826 | 0.39389 | met on the schematic |
+| DC power, high-gain range, typical corner, from transient | at most 42 | 36.2 | mW | tt hg=1 | 36.2 | 36.2 | met on the schematic |
+| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.73551 | % | slow_hot hg=1 | 0 | 0.73551 | met on the schematic |
+| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.069952 | dB | tt hg=0 | 0.004488 | 0.069952 | met on the schematic |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1368 | dB | tt hg=1 | 6.1368 | 6.1368 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -22.836 | dBm | tt hg=1 | -22.836 | -22.836 | missed on the schematic (stretch) |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.2838 | % | slow_cold hg=0 | 3.9952 | 7.2838 | met on the schematic |
+| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.00104 | % | fast_cold hg=0 lb_scale=1.2 | 0.001024 | 0.00104 | met on the schematic |
+| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0429 |  | fast_cold gnd_scale=2 hg=1 lb_scale=0.8 | 1.0429 | 1.1701 | missed on the schematic |
+| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.2068 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.2068 | 2.5951 | met on the schematic |
+| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.1711 | dB | fast_cold hg=1 | 6.6494 | 8.1711 | missed on the schematic (stretch) |
 | Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
-| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
-| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.004869 | dB | slow_hot hg=1 | 0.000407 | 0.004869 | met on the schematic |
-| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.087496 | dB | fast_cold hg=1 | 0.003509 | 0.087496 | met on the schematic |
-| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.004869 | dB | slow_hot hg=1 | 0.000407 | 0.004869 | met on the schematic |
-| Stretch: stage 2 alone, lesser of mu and mu-prime from 1 to 300 GHz at 1.2 times its Lb, both ranges | at least 1 | 0.26538 |  | fast_cold hg=1 | 0.26538 | 1.0419 | missed on the schematic (stretch) |
-
+| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | tt gnd_scale=2 hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
+| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.003596 | dB | slow_hot hg=1 | 0.000482 | 0.003596 | met on the schematic |
+| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.069952 | dB | tt hg=0 | 0.004488 | 0.069952 | met on the schematic |
+| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.003596 | dB | slow_hot hg=1 | 0.000482 | 0.003596 | met on the schematic |
+| Stage 2 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.37128 |  | fast_cold hg=1 | -0.37128 | 1.0408 | missed on the schematic |
+| Stage 2 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.38786 |  | fast_cold hg=1 | 0.38786 | 1.0569 | missed on the schematic |
+| Stage 2 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.37155 |  | fast_cold hg=1 | -0.37155 | 1.0408 | missed on the schematic |
+| Stage 2 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.37244 |  | fast_cold hg=1 | -0.37244 | 1.0408 | missed on the schematic |
+| Stage 2 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.058335 |  | fast_cold hg=1 | -0.058335 | 1.0569 | missed on the schematic |
+| S21 at 140 GHz, high-gain range, 1 dB over the specification's limit | at least 14 | 13.408 | dB | slow_hot hg=1 | 13.408 | 30.989 | missed on the schematic |
+| S21 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at least 13 | 13.308 | dB | slow_hot gnd_scale=1 hg=1 lb_scale=0.8 | 13.308 | 31.34 | met on the schematic |
+| S11 at 140 GHz, high-gain range, 2 dB under the specification's limit | at most -10 | -10.045 | dB | fast_cold hg=1 | -13.448 | -10.045 | met on the schematic |
+| S11 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at most -8 | -9.5639 | dB | fast_cold gnd_scale=1 hg=1 lb_scale=1.2 | -13.63 | -9.5639 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, 0.5 dB under the specification's limit | at most 8.5 | 8.9175 | dB | slow_hot hg=1 | 4.3519 | 8.9175 | missed on the schematic |
+| S21 at 140 GHz, low-power range, 1.5 dB over the specification's limit | at least 10.5 | 10.787 | dB | slow_hot hg=0 | 10.787 | 28.093 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, 0.1 dB under the specification's limit | at most 0.3 | 0.39389 | dB | fast_cold hg=1, sigma of 40 samples | 0.20826 | 0.39389 | missed on the schematic |
+| Change of S21 at 140 GHz from 1.9 to 2.1 V, high-gain range, at each corner's process and temperature | at most 0.2 | 0.66602 | dB | slow_hot hg=1 | 0.16215 | 0.66602 | missed on the schematic |
 
 The same run's power bench gives the bias points below in the high-gain range
 (volts; the collector-emitter voltage of the first CE and CB unit of stage 1,
@@ -70,21 +80,22 @@ the DAC output that feeds the mirror reference, and the IREF1 pin).
 
 | Corner | VCE of CE | VCE of CB | DAC output | IREF1 pin | Power (mW) |
 |---|---|---|---|---|---|
-| tt | 0.876 | 1.044 | 0.973 | 1.003 | 30.2 |
-| slow_cold | 0.715 | 1.104 | 1.036 | 0.824 | 28.3 |
-| slow_hot | 0.765 | 1.047 | 0.989 | 0.879 | 28.2 |
-| fast_cold | 0.966 | 1.061 | 0.973 | 1.140 | 32.1 |
-| fast_hot | 1.039 | 0.981 | 0.901 | 1.194 | 32.4 |
+| tt | 0.994 | 0.924 | 0.973 | 1.002 | 36.2 |
+| slow_cold | 0.838 | 0.980 | 1.036 | 0.822 | 34.0 |
+| slow_hot | 0.908 | 0.903 | 0.989 | 0.877 | 33.8 |
+| fast_cold | 1.080 | 0.944 | 0.973 | 1.138 | 38.6 |
+| fast_hot | 1.157 | 0.861 | 0.901 | 1.192 | 38.9 |
 
-The low-power range draws 14.4 to 16.7 mW. The sigma of S21 over 40
-fixed-seed samples is 0.22 dB at tt, 0.23 at slow_cold, 0.18 at slow_hot,
-0.35 at fast_cold and 0.26 at fast_hot. The tightest margins are the noise
-figure at slow_hot (0.03 dB), S11 at fast_cold (0.5 dB) and S21 at slow_hot
-(0.3 dB); doc/notes/stage_placement.md gives the fronts that set them. A
-scratch sweep of the sp bench to 450 GHz found mu and mu-prime above 1
-everywhere, at the five sign-off corners, in both ranges, with Lb at plus or
-minus 20% and the ground returns as drawn and doubled; with the kit's excess
-phase on at fast_cold, mu falls to 0.982 near 283 GHz (`doc/crossings.md`).
+The CB-base divider sits at 0.98 of VCC, so at 1.9 V the CE and the CB share
+the stack (about 0.9 V each at slow_hot), and stage 2 runs at 2.1 mA a unit
+against stage 1's 1.5 mA (`bias_dac` with `units` 7 and 5). The margin targets
+(S21 of 14 dB, noise figure of 8.5 dB, sigma of 0.3 dB, S21 within 0.2 dB from
+1.9 to 2.1 V, each stage stable alone) are project rows; those still unmet are
+in `signoff/pending` with the attempts, and `doc/notes/margin_front.md` gives
+the fronts that bound them. Copies of this run's decks with the npn13G2
+junction capacitances 2 % up read 12.92 dB of S21 and 9.02 dB of noise figure
+at slow_hot; with the kit's excess phase on at fast_cold, mu falls to 0.91
+near 289 GHz (`signoff/pending`, crossing_nqs_fast_cold).
 
 ## Pins
 
@@ -107,12 +118,12 @@ phase on at fast_cold, mu falls to 0.982 near 283 GHz (`doc/crossings.md`).
 | mirror | `spice/mirror.sp`, drawn | R_B with its four copies in the reference's base path (N = 4) in one common-centroid row, and the reference's own R_E of 33 ohm |
 | coupling_cap | `spice/coupling_cap.sp`, drawn | Cc, one 3.9 um cap_cmim (about 23 fF) with short stubs to its two edges |
 | lb_damp | `spice/lb_damp.sp`, drawn | one rppd of about 66 ohm, laid across each of stage 1's Lb lines to damp a resonance near 300 GHz |
-| cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line of its drawn length for every wire between them (input feed, bus halves, Lb lines and fork bars, emitter drops, join bars and feeds) and a via-stack inductance for each ground return; CB-base divider at 0.93 of VCC, own VCC branch, mirror node decoupling, damped 2 pF and series-resonant decoupling at the load top (these last are not drawn) |
-| bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, 1.5 mA out of 50 uA in the high-gain range and half of it in the low-power range, thick-oxide RANGE buffer |
+| cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line of its drawn length for every wire between them (input feed, bus halves, Lb lines and fork bars, emitter drops, join bars and feeds) and a via-stack inductance for each ground return; CB-base divider at 0.98 of VCC, own VCC branch, mirror node decoupling, damped 2 pF and series-resonant decoupling at the load top (these last are not drawn) |
+| bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, units times 0.3 mA out of 50 uA in the high-gain range (5 for stage 1, 7 for stage 2) and half of it in the low-power range, thick-oxide RANGE buffer |
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | microstrip as eight pi sections, with its length, impedance and Q |
 | match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads, stubs, series lines and DC blocks |
-| input_stage | `spice/input_stage.sp` | section 1, from RFIN to stage 2's base: match_in, stage 1 with its bias_dac, 36 um Lb lines and an lb_damp across each, Lload1 (83 um), and coupling_cap with its drawn feeds |
+| input_stage | `spice/input_stage.sp` | section 1, from RFIN to stage 2's base: match_in, stage 1 with its bias_dac, 24 um Lb lines and an lb_damp across each, Lload1 (83 um), and coupling_cap with its drawn feeds |
 | output_stage | `spice/output_stage.sp` | section 2, from stage 2's base to RFOUT: stage 2 with its bias_dac and 5 um Lb lines, Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and match_out |
 | invar_dband | `spice/invar_dband.sp` | the macro: input_stage and output_stage joined at stage 2's base, where the real-number model cascades them |
 | stage, core | `spice/stage.sp`, `spice/core.sp` | the drawn placement's connectivity, for its LVS only: the same leaves joined by plain nets |
