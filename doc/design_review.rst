@@ -362,3 +362,72 @@ fast_hot, the DAC keeping 0.86 V across its PMOS, IREF from 0.824 to 1.198 V.
      - serious
      - Open, with 1 to 3.
      - Row mu_inband, in ``signoff/pending``.
+
+Review of the drawn core
+------------------------
+
+Findings 24 to 31 of *invar-dband design review*, section "Review of the
+drawn core". Figures are from ``signoff run`` of commit 69ffdf4 on a fresh
+clone (drawn leaves extracted) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - S21 at slow_hot on the skirt; 12.81 dB with cje, cjc and cjcp 2 % up;
+       S11 at fast_cold -7.61 dB at 1.2 times Lb.
+     - serious
+     - Partly fixed: divider at 0.98, stage 2 at 2.1 mA a unit, stage 1's Lb
+       lines 24 um. S21 13.41 dB (12.92 with 2 % more capacitance), S11 at
+       fast_cold -10.05 dB and -9.56 dB at 1.2 times Lb. Recentring moved
+       the fast corners' sigma over 0.4 dB (note ``margin_front``).
+     - Rows s21_margin (open), s21_lb, s11_margin, s11_lb; capacitance runs
+       in ``signoff/pending``.
+   * - 25
+     - Noise figure 0.03 dB from its limit; 9.033 dB at a crossing.
+     - serious
+     - Partly fixed: 8.918 dB at slow_hot, 8.997 dB at ss with bcs passives.
+       No lever off the front found (note ``margin_front``).
+     - Row nf_margin (open); crossing configuration's nf_hg, judged in CI.
+   * - 26
+     - The mismatch row is a tuned point estimate.
+     - serious
+     - ``make mismatch`` writes 200 samples of another draw with the 95 %
+       interval; a 100-sample run of seed 3 read 0.313 dB at fast_cold
+       against 0.394 dB on the lock's seeds. The 200-sample run was not made
+       in this change.
+     - Rows s21_sigma, s21_sigma_margin (open); ``tests/sigma_interval.test``.
+   * - 27
+     - S21 follows VCC.
+     - serious
+     - Open: at 1.9 V both devices sit near quasi-saturation, so no CB-base
+       bias reaches 0.2 dB; 0.67 dB at slow_hot (notes ``supply_cb_vce``,
+       ``cb_bias_not_taken``).
+     - Row s21_supply (supply bench), in ``signoff/pending``.
+   * - 28
+     - The IREF pins' direction written backwards.
+     - serious
+     - Fixed in the README, the datasheet and every bench comment.
+     - Read, no test.
+   * - 29
+     - No bench checks its operating point.
+     - minor
+     - Fixed: every deck checks the supply current and each CE's VCE
+       against a stated window (note ``bench_bias_window``).
+     - ``tests/model_bench.test``, ``tests/noise.test``.
+   * - 30
+     - Stage 2 alone unstable at fast_cold.
+     - minor
+     - Open, with three attempts (note ``margin_front``).
+     - Rows stage2_alone_*, in ``signoff/pending``.
+   * - 31
+     - ``make tone`` fails on a fresh clone.
+     - minor
+     - Fixed: the bench targets draw the layout when it is missing.
+     - A fresh-clone run of ``make tone`` outside CI.
