@@ -431,3 +431,45 @@ clone (drawn leaves extracted) unless a row says otherwise.
      - minor
      - Fixed: the bench targets draw the layout when it is missing.
      - A fresh-clone run of ``make tone`` outside CI.
+
+Review of the margin change
+---------------------------
+
+One reader who had no part in the change read the specification and the
+diff from ac71305 to 69ffdf4 of ``spice/``, ``layout/core.tcl``, the fault
+patches and the pending list, and ran the DAC bench alone and two small
+draw-order decks. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The DAC's ten output devices became two, so every later npn13G2 takes
+       other fixed-seed draws; the sigma figures before and after compare
+       different samples.
+     - minor
+     - Open: compare with ``make mismatch`` on both commits.
+     - Row s21_sigma_margin, in ``signoff/pending``.
+   * - 2
+     - IREF1 reads 1.197 V at fast_hot in the low-power range, above the
+       stated 1.19 V.
+     - minor
+     - Open: the README and datasheet are to state 0.82 to 1.21 V.
+     - Power bench.
+   * - 3
+     - ``benches/bias_dac.sp`` cannot run (a device it saves no longer
+       exists, and its vss floats) and benches only units = 5.
+     - minor
+     - Open: no configuration runs it.
+     - None yet.
+   * - 4
+     - Stale text in the README blocks table and two comments.
+     - minor
+     - Partly fixed (cascode_core's comment).
+     - Read, no test.
