@@ -17,6 +17,13 @@ rcomp2 iref2 0 10meg
 erange rangedrv 0 supply 0 {hg}
 rrange rangedrv range 100
 
+* operating-point window, the other macro benches' (doc/notes/bench_bias_window.md)
+* It holds at both ends of the supply range.
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
 * 50 ohm ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
@@ -35,31 +42,38 @@ let index = 0
 foreach level 1.9 2.1
   alter vsupply dc = $level
 
-  * check the operating point
+  * check the operating point at this end
   * A macro left unbiased reads nearly the same S21 at both ends, so an
-  * operating point outside the window stops the bench instead. The first CE
-  * emitter of each stage carries its stage's current through R_E (about 50 mV
-  * in the high-gain range, 25 mV in the low-power one).
+  * operating point outside the window stops the bench instead.
   echo "operating point at $level V"
   op
-  let supply_ma = -i(vsupply) * 1e3
-  let emitter1 = v(xdut.xinput.xcore1.e1)
-  let emitter2 = v(xdut.xoutput.xcore2.e1)
-  let vce_ce1 = v(xdut.xinput.xcore1.m1) - v(xdut.xinput.xcore1.e1)
-  let vce_cb1 = v(xdut.xinput.top1) - v(xdut.xinput.xcore1.m1)
-  let vce_ce2 = v(xdut.xoutput.xcore2.m1) - v(xdut.xoutput.xcore2.e1)
-  let vce_cb2 = v(xdut.xoutput.top2) - v(xdut.xoutput.xcore2.m1)
-  echo "supply $&supply_ma mA, CE emitters $&emitter1 and $&emitter2 V"
-  echo "CE $&vce_ce1 and $&vce_ce2 V, CB $&vce_cb1 and $&vce_cb2 V"
-  let biased = (supply_ma gt 5) and (supply_ma lt 25)
-  let biased = biased and (emitter1 gt 0.01) and (emitter1 lt 0.1)
-  let biased = biased and (emitter2 gt 0.01) and (emitter2 lt 0.1)
-  let biased = biased and (vce_ce1 gt 0.3) and (vce_ce1 lt 1.5)
-  let biased = biased and (vce_ce2 gt 0.3) and (vce_ce2 lt 1.5)
-  if biased eq 0
-    echo "error: the operating point at $level V is outside its window"
+  let idd_ma = 0
+  let inside = 0
+  let idd_ma = -1000 * i(vsupply)
+  let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+  if inside eq 0
+    echo "error: at $level V the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
     quit 1
   end
+  let vce_low = 10
+  let vce_high = -10
+  foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+    foreach unit 1 2 3 4
+      let inside = 0
+      let vce = 0
+      let vce = v({$stage}.m{$unit}) - v({$stage}.e{$unit})
+      let inside = (vce ge vce_least) and (vce le vce_greatest)
+      if inside eq 0
+        echo "error: at $level V CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+        quit 1
+      end
+      let vce_low = min(vce_low, vce)
+      let vce_high = max(vce_high, vce)
+    end
+  end
+  let vce_cb1 = v(xdut.xinput.top1) - v(xdut.xinput.xcore1.m1)
+  let vce_cb2 = v(xdut.xoutput.top2) - v(xdut.xoutput.xcore2.m1)
+  echo "note: at $level V the supply draws $&idd_ma mA, each CE sits at $&vce_low to $&vce_high V, the CB units at $&vce_cb1 and $&vce_cb2 V"
   destroy $curplot
 
   * S21 at 140 GHz
