@@ -1,76 +1,154 @@
-Bias DAC range switching
+* bias_dac bench, both DACs through a range edge
 
-* Supply through package wiring
-vsupply supply 0 {vdd}
-rsupply supply supply_wire 0.5
-lsupply supply_wire vcc 1n
+.include spice/invar_dband.sp
 
-* Reference sink with its own output resistance
-iref_sink iref 0 dc 50u
-rref_sink iref 0 10meg $ cascoded sink, adds 0.1 uA at 1 V
-cref_sink iref 0 0.5p
+* supply through 1 nH and 0.5 ohm of wiring, powered at the operating point
+vsupply supply 0 dc {vdd}
+lwire supply wire 1n
+rwire wire vcc 0.5
 
-* Range drive
-* RANGE starts in the state that hg selects and flips to the other at 30 us, so one
-* transient gives both ranges and the switching in one direction.
-vrange range_source 0 pwl(0 {hg*vdd} 30u {hg*vdd} 30.0001u {(1-hg)*vdd})
-rrange range_source range 100
-vrange_flag range_flag 0 {hg}
+* reference sinks, 50 uA out of each IREF pin to ground, with their compliance
+iref1 iref1 0 dc 50u
+rcomp1 iref1 0 10meg
+cpin1 iref1 0 0.5p
+iref2 iref2 0 dc 50u
+rcomp2 iref2 0 10meg
+cpin2 iref2 0 0.5p
 
-* Device under test
-xdac iref range out vcc vss bias_dac
+* range pin from a CMOS driver
+* RANGE starts in the range that hg selects and turns to the other at the
+* edge, so the runs at hg = 1 and hg = 0 give the edge in both directions.
+* The run goes on 12 us past the edge, beyond the settling row's 10 us, so
+* that a DAC that never settles reads a settling time over the limit.
+.param edge = 0.5u
+.param rise = 1n
+.param stop = 12.5u
+vrange rangedrv 0 pwl(0 {hg*vdd} {edge} {hg*vdd} {edge+rise} {(1-hg)*vdd})
+rrange rangedrv range 100
 
-* Mirror reference stand-in
-vsense out collector 0
-xbase collector base vss rppd w=0.5u l=5.6u $ 3.0 kohm
-xreference1 collector base emitter1 vss npn13G2 Nx=1
-xreference2 collector base emitter2 vss npn13G2 Nx=1
-xemitter1 emitter1 vss vss rppd w=4u l=0.8u $ 70 ohm
-xemitter2 emitter2 vss vss rppd w=4u l=0.8u $ 70 ohm
+* operating-point window
+* An unbiased macro still passes some rows, so the run stops with an error
+* outside this window (doc/notes/bench_bias_window.md gives its figures).
+.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
+.csparam vce_least = 0.5
+.csparam vce_greatest = 1.3
+
+* range order and windows for the control section
+.csparam high_first = {hg > 0.5 ? 1 : 0}
+.csparam edge_time = {edge}
+.csparam first_from = {edge - 0.2u}
+.csparam last_from = {stop - 0.5u}
+.csparam stop_time = {stop}
+
+* 50 ohm terminations
+rin rfin 0 50
+rout rfout 0 50
+
+xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(out) v(vcc) v(range) v(range_flag) i(vsense) @n.xdac.xfixed1.nsg13_hv_pmos[vdss]
 
-* Run both ranges
-echo "bias_dac: transient, 60 us"
-tran 10n 60u
-let vdsat_unit = @n.xdac.xfixed1.nsg13_hv_pmos[vdss]
-let vsd_unit = v(vcc) - v(out)
+* keep the DACs' devices, pins and the operating-point probes
+save i(vsupply) v(vcc) v(iref1) v(iref2) v(xdut.xinput.ib1) v(xdut.xoutput.ib2)
+foreach dac xdut.xinput.xdac1 xdut.xoutput.xdac2
+  foreach half xfixed xswitched
+    save @n.{$dac}.{$half}.nsg13_hv_pmos[ids] @n.{$dac}.{$half}.nsg13_hv_pmos[vdss]
+  end
+end
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    save v({$stage}.m{$unit}) v({$stage}.e{$unit})
+  end
+end
 
-* Average each range's settled window
-meas tran range_start find v(range_flag) at=1u
-meas tran current_first avg i(vsense) from=25u to=30u
-meas tran current_second avg i(vsense) from=55u to=60u
-meas tran vout_first avg v(out) from=25u to=30u
-meas tran vout_second avg v(out) from=55u to=60u
-meas tran vsd_first avg vsd_unit from=25u to=30u
-meas tran vsd_second avg vsd_unit from=55u to=60u
-meas tran vdsat_first avg vdsat_unit from=25u to=30u
-meas tran vdsat_second avg vdsat_unit from=55u to=60u
+* Run from the operating point through the range edge
+echo "bias_dac: transient through a RANGE edge at $&edge_time s"
+tran 10n $&stop_time 0 10n
 
-* Time to settle within 1 % after the range edge
-let settle_error = abs(i(vsense) - current_second) / current_second
-meas tran settled_at when settle_error=0.01 cross=last
+* check the operating point, the transient's first point
+let idd_ma = 0
+let inside = 0
+let idd_ma = -1000 * i(vsupply)[0]
+let inside = (idd_ma ge idd_least_ma) and (idd_ma le idd_greatest_ma)
+if inside eq 0
+  echo "error: the supply draws $&idd_ma mA, outside $&idd_least_ma to $&idd_greatest_ma mA"
+  quit 1
+end
+let vce_low = 10
+let vce_high = -10
+foreach stage xdut.xinput.xcore1 xdut.xoutput.xcore2
+  foreach unit 1 2 3 4
+    let inside = 0
+    let vce = 0
+    let vce = v({$stage}.m{$unit})[0] - v({$stage}.e{$unit})[0]
+    let inside = (vce ge vce_least) and (vce le vce_greatest)
+    if inside eq 0
+      echo "error: CE unit $unit of {$stage} sits at $&vce V, outside $&vce_least to $&vce_greatest V"
+      quit 1
+    end
+    let vce_low = min(vce_low, vce)
+    let vce_high = max(vce_high, vce)
+  end
+end
+echo "note: the supply draws $&idd_ma mA, and each CE sits at $&vce_low to $&vce_high V"
 
-* Sort into ranges
-let high = range_start
-let low = 1 - range_start
-let iout_hg = 1e3 * (high * current_first + low * current_second)
-let iout_lp = 1e3 * (low * current_first + high * current_second)
-let vout_hg = high * vout_first + low * vout_second
-let vsd_margin_hg = high * (vsd_first - vdsat_first) + low * (vsd_second - vdsat_second)
-let range_ratio_pct = 100 * iout_lp / iout_hg
-let range_settle_us = 1e6 * (settled_at - 30u)
+* Measure each DAC
+* The output current is the drain current of the two halves, which feed the
+* stage's ib node and nothing else. The switched half is off in the
+* low-power range, so the margin over vdsat is read in the high-gain range.
+let high = high_first
+let low = 1 - high_first
+let viref_least = 10
+let viref_greatest = -10
+foreach number 1 2
+  if $number eq 1
+    set dac = xdut.xinput.xdac1
+    set output = xdut.xinput.ib1
+  else
+    set dac = xdut.xoutput.xdac2
+    set output = xdut.xoutput.ib2
+  end
 
-echo "iout_hg = $&iout_hg"
-echo "iout_lp = $&iout_lp"
-echo "vout_hg = $&vout_hg"
-echo "vsd_margin_hg = $&vsd_margin_hg"
-echo "range_ratio_pct = $&range_ratio_pct"
-echo "range_settle_us = $&range_settle_us"
+  * output current and headroom over time
+  let iout = @n.{$dac}.xfixed.nsg13_hv_pmos[ids] + @n.{$dac}.xswitched.nsg13_hv_pmos[ids]
+  let vsd = v(vcc) - v({$output})
+  let vdsat = max(@n.{$dac}.xfixed.nsg13_hv_pmos[vdss], @n.{$dac}.xswitched.nsg13_hv_pmos[vdss])
+  let margin = vsd - vdsat
+
+  * settled values before the edge and at the end
+  meas tran iout_first_{$number} avg iout from=$&first_from to=$&edge_time
+  meas tran iout_last_{$number} avg iout from=$&last_from to=$&stop_time
+  meas tran margin_first_{$number} avg margin from=$&first_from to=$&edge_time
+  meas tran margin_last_{$number} avg margin from=$&last_from to=$&stop_time
+  meas tran viref_first_{$number} avg v(iref{$number}) from=$&first_from to=$&edge_time
+  meas tran viref_last_{$number} avg v(iref{$number}) from=$&last_from to=$&stop_time
+
+  * last time the current lies 1 % off its settled value
+  * A current that never comes within 1 % leaves the measure unmet, and
+  * then reads as settling at the end of the run.
+  let settle_error = abs(iout - iout_last_{$number}) / abs(iout_last_{$number})
+  let settled_at_{$number} = stop_time
+  meas tran settled_at_{$number} when settle_error=0.01 cross=last from=$&edge_time
+  let settle_us_{$number} = 1e6 * (settled_at_{$number} - edge_time)
+
+  * sort into ranges
+  let iout_hg_ma_{$number} = 1e3 * (high * iout_first_{$number} + low * iout_last_{$number})
+  let iout_lp_ma_{$number} = 1e3 * (low * iout_first_{$number} + high * iout_last_{$number})
+  let range_ratio_pct_{$number} = 100 * iout_lp_ma_{$number} / iout_hg_ma_{$number}
+  let vsd_margin_{$number} = high * margin_first_{$number} + low * margin_last_{$number}
+  let viref_hg_{$number} = high * viref_first_{$number} + low * viref_last_{$number}
+  let viref_lp_{$number} = low * viref_first_{$number} + high * viref_last_{$number}
+  let viref_least = min(viref_least, min(viref_hg_{$number}, viref_lp_{$number}))
+  let viref_greatest = max(viref_greatest, max(viref_hg_{$number}, viref_lp_{$number}))
+end
+
+print iout_hg_ma_1 iout_lp_ma_1 range_ratio_pct_1 vsd_margin_1 settle_us_1 viref_hg_1 viref_lp_1
+print iout_hg_ma_2 iout_lp_ma_2 range_ratio_pct_2 vsd_margin_2 settle_us_2 viref_hg_2 viref_lp_2
+print viref_least viref_greatest
 .endc
 
 .end
