@@ -55,7 +55,7 @@ the two edge directions (from LP to HG at every corner).
 | fast_hot | 1 | 1.5061 | 0.7533 | 50.02 | 0.914 | 0.41 | 1.1922 | 1.1967 |
 | fast_hot | 2 | 2.1080 | 1.0545 | 50.02 | 0.864 | 0.57 | 1.1922 | 1.1967 |
 
-From HG to LP each DAC settles within 0.012 to 0.042 us. Entering HG takes
+From HG to LP each DAC settles within 0.011 to 0.042 us. Entering HG takes
 longer, because the switched half's gates, held at VCC, share their charge
 with the reference line. The IREF pin sits 4 to 5 mV higher in the low-power
 range, and at fast_hot it reads 1.1967 V there, 3 mV under the 1.2 V that
