@@ -50,10 +50,18 @@ kick:
 sp noise power p1db:
 	signoff sim $(CONFIG) $@ --corner tt
 
-# Lb sweep of one stage, plotted to doc/lb_sweep.png (needs gnuplot-nox)
+# Lb sweep of each stage alone, plotted to doc/lb_sweep.png (stage 2) and
+# doc/lb_sweep_input.png (stage 1); needs gnuplot-nox
+# signoff sim exits with 1 when a row misses (each stage alone at fast_cold),
+# so only a higher code stops here; the plot then refuses a missing case.
+LB_SWEEP_RUN = signoff sim $(CONFIG) $(1) --corner fast_cold,slow_hot --at hg=0,1 -j 2 --out build/$(1); \
+	status=$$?; [ $$status -le 1 ] || { echo "lb-sweep: signoff sim $(1) exited with $$status"; exit 1; }
+LB_SWEEP_LABEL = $$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)
 lb-sweep:
-	signoff sim $(CONFIG) lb_sweep --corner fast_cold,slow_hot --at hg=0,1 -j 2 --out build/lb_sweep
-	tclsh tools/plot_lb_sweep.tcl --run "$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" build/lb_sweep/spec/lb_sweep doc/lb_sweep.png
+	$(call LB_SWEEP_RUN,lb_sweep)
+	tclsh tools/plot_lb_sweep.tcl --run "$(LB_SWEEP_LABEL)" --stage "stage 2" build/lb_sweep/spec/lb_sweep doc/lb_sweep.png
+	$(call LB_SWEEP_RUN,lb_sweep_input)
+	tclsh tools/plot_lb_sweep.tcl --run "$(LB_SWEEP_LABEL)" --stage "stage 1" build/lb_sweep_input/spec/lb_sweep_input doc/lb_sweep_input.png
 
 # the whole sign-off run
 signoff:

@@ -1,14 +1,19 @@
 # Base inductance sweep plot
 
-set usage "usage: tclsh plot_lb_sweep.tcl ?--run TEXT? RUNS_FOLDER PNG"
+set usage "usage: tclsh plot_lb_sweep.tcl ?--run TEXT? ?--stage TEXT? RUNS_FOLDER PNG"
 
 # Command line
 set run "not stated"
-if {[lindex $argv 0] eq "--run"} {
-    set run [lindex $argv 1]
+set stage "stage 2"
+while {[llength $argv] > 2} {
+    switch -- [lindex $argv 0] {
+        --run {set run [lindex $argv 1]}
+        --stage {set stage [lindex $argv 1]}
+        default {break}
+    }
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] != 2} {
+if {[llength $argv] != 2 || $stage eq ""} {
     puts stderr $usage
     exit 2
 }
@@ -26,7 +31,8 @@ proc read_figures {path} {
     set figures [dict create]
     foreach line [split [read $channel] \n] {
         if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            # Tcl reads nan and inf as doubles, so refuse them by name
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 close $channel
                 error "$path: $name is not a number '$value'"
             }
@@ -108,7 +114,7 @@ foreach case $cases {
         }
     }
     puts [format "%-10s %3s %12s %14.4f %12.4g" [dict get $case corner] [dict get $case hg] \
-        [expr {$mag eq "" ? "-" : [format %.2f $mag]}] [dict get $case margin] [dict get $case limit]]
+        [if {$mag eq ""} {string cat -} {format %.2f $mag}] [dict get $case margin] [dict get $case limit]]
 }
 
 # Write the data, one block a case
@@ -128,7 +134,7 @@ close $channel
 # Five corners and a run's name overrun one line of a 640 pixel plot.
 set corner_words [join $corners ", "]
 set range_words [join $ranges " and "]
-set title "MAG and least mu against Lb, stage 2 alone, drawn leaves extracted\\n$corner_words, hg $range_words\\nrun $run"
+set title "MAG and least mu against Lb, $stage alone, drawn leaves extracted\\n$corner_words, hg $range_words\\nrun $run"
 set curves_mag {}
 set curves_mu {}
 set index 0
