@@ -74,3 +74,42 @@ run (doc/notes/stage_placement.md).
 notes/lb_sweep_fast_cold_stability.md gives what is known of
 each dip's cause. These figures describe one stage between 50 ohm ports, and
 the sp bench's mu and mu_prime rows judge the macro with its matching networks.
+
+## Stage 1 alone
+
+The lb_sweep_input bench (`benches/lb_sweep_input.sp`) sweeps stage 1 alone
+on the same factors and prints the same figures through the same tool, which
+checks its nominal Lb and stub against `spice/input_stage.sp`. It holds
+`cascode_core` with its own `bias_dac` (units 5), the 24 um Lb lines (5.12 pH
+as reported) with an `lb_damp` and its drawn wire across each, swept with the
+line, and the 83 um load stub, between 50 ohm ports at the CE base and at the
+collector. Cc and its feeds are left out: they are the interstage's series
+arm, nearly lossless, so they cannot change whether the stage is
+unconditionally stable, and below 50 GHz the 23 fF would open the output
+port. `make lb-sweep` draws it to the figure below; for one corner, run
+`signoff sim signoff/invar_dband.toml lb_sweep_input --corner tt`.
+
+![MAG and least mu against Lb, stage 1 alone](lb_sweep_input.png)
+
+The figure and the table come from the stage 1 half of `make lb-sweep`
+(`signoff sim signoff/invar_dband.toml lb_sweep_input --corner
+fast_cold,slow_hot --at hg=0,1 -j 2`) on 2026-12-23 at commit 13ec5ba, with
+seed 1, the drawn leaves extracted by Magic (capacitance only) and the wires
+between them lumped at their drawn length.
+
+| Corner | Range | MAG at 24 um | mu and mu-prime at nominal Lb | mu_at_1p2_min | mu and mu-prime at 1.6 times Lb | lb_limit_ph |
+|---|---|---|---|---|---|---|
+| fast_cold | hg = 1 | 16.79 dB | 0.769 and 0.132 | 0.180 | 0.666 and 0.230 | 0.002 |
+| fast_cold | hg = 0 | 15.22 dB | 0.834 and 0.317 | 0.325 | 0.735 and 0.324 | 2.05 |
+| slow_hot | hg = 1 | 8.06 dB | 1.031 and 1.062 | 1.031 | 1.031 and 1.062 | none to 15.4 |
+| slow_hot | hg = 0 | 6.01 dB | 1.032 and 1.059 | 1.032 | 1.032 and 1.059 | none to 15.4 |
+
+Stage 1 alone misses the same margin as stage 2 at fast_cold: mu and
+mu-prime fall to their least between 200 and 245 GHz, where the base
+resonator is inductive and its lb_damp resistors take out only part of the
+CB's negative resistance. Between 50 ohm ports |S11| and |S22| stay below 1,
+so it is a source or load other than 50 ohm that would make the stage
+oscillate. At slow_hot the stage is stable up to three times Lb, with its
+least mu, 1.031 near 21 GHz, below 1.1 at every Lb. The note *Stage 1 alone
+is not stable at fast_cold* gives the cause and the three attempts to damp
+it, none of which the macro's S21 at slow_hot allowed.

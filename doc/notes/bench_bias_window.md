@@ -30,6 +30,7 @@ The window is stated once near the top of each deck.
 | noise, coupling, tone, kick, p1db, power, model bench (macro) | 11 to 24 | 5.5 to 12 | 0.5 to 1.3 |
 | sp | 3.5 to 24 | 1.75 to 12 | 0.5 to 1.3 |
 | lb_sweep, model bench (one section) | 5.5 to 12 | 2.75 to 6 | 0.5 to 1.3 |
+| lb_sweep_input (stage 1 alone) | 5.5 to 10 | 2.75 to 5 | 0.5 to 1.3 |
 
 The sp deck's floor lies under a third of the bias. signoff counts a stopped
 run as a crash, and a crash catches no planted fault, so the DAC fault
@@ -56,6 +57,11 @@ leaves extracted. The two stages sit at the same VCE to within 10 uV.
 
 Stage 2 alone in the lb_sweep bench draws 7.44 to 7.72 mA in the high-gain
 range and 3.79 to 3.97 mA in the low-power range at the same corners.
+Stage 1 alone in the lb_sweep_input bench (units 5) draws 7.46 mA at
+slow_hot and 7.72 mA at fast_cold in the high-gain range, and 3.82 and
+3.95 mA in the low-power range (`signoff sim signoff/invar_dband.toml
+lb_sweep_input --corner fast_cold,slow_hot --at hg=0,1`, commit 13ec5ba), so
+its ceiling sits 25 % above the larger.
 
 The supply window leaves room for stage currents 25 % above these, and still
 fails a macro with one stage unbiased at that current (about 9.8 mA in the
