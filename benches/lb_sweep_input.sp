@@ -48,9 +48,10 @@ rrange rangedrv range 100
 * stage 1 with its own bias, damped Lb lines and load stub
 * Cc and its feeds to stage 2's base are left out. They are the interstage
 * L-section's series arm, nearly lossless, so they cannot decide whether the
-* stage is unconditionally stable; below 50 GHz the 23 fF would open port 2,
-* and the bench would then read the ports and not the stage. Stage 2's own
-* bench drives its in pin directly, so the macro's sp rows alone judge Cc.
+* stage is unconditionally stable, and below 50 GHz the 23 fF is over
+* 130 ohm in series with port 2, where the bench would read the port and not
+* the stage. Stage 2's own bench drives its in pin directly, so the macro's
+* sp rows alone judge Cc.
 xdac iref range ibias vcc 0 bias_dac units=5
 * more Newton steps for the operating point, as in the sp bench
 .option itl1=500

@@ -85,8 +85,8 @@ as reported) with an `lb_damp` and its drawn wire across each, swept with the
 line, and the 83 um load stub, between 50 ohm ports at the CE base and at the
 collector. Cc and its feeds are left out: they are the interstage's series
 arm, nearly lossless, so they cannot change whether the stage is
-unconditionally stable, and below 50 GHz the 23 fF would open the output
-port. `make lb-sweep` draws it to the figure below; for one corner, run
+unconditionally stable, and below 50 GHz the 23 fF would put over 130 ohm
+in series with the output port. `make lb-sweep` draws it to the figure below; for one corner, run
 `signoff sim signoff/invar_dband.toml lb_sweep_input --corner tt`.
 
 ![MAG and least mu against Lb, stage 1 alone](lb_sweep_input.png)
