@@ -30,7 +30,7 @@ rrange rangedrv range 100
 * operating-point window
 * An unbiased macro still passes some rows, so the run stops with an error
 * outside this window (doc/notes/bench_bias_window.md gives its figures).
-.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_least_ma = {hg > 0.5 ? 14 : 7}
 .csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
 .csparam vce_least = 0.5
 .csparam vce_greatest = 1.3

@@ -19,7 +19,7 @@ rrange rangedrv range 100
 
 * operating-point window, the other macro benches' (doc/notes/bench_bias_window.md)
 * It holds at both ends of the supply range.
-.csparam idd_least_ma = {hg > 0.5 ? 11 : 5.5}
+.csparam idd_least_ma = {hg > 0.5 ? 14 : 7}
 .csparam idd_greatest_ma = {hg > 0.5 ? 24 : 12}
 .csparam vce_least = 0.5
 .csparam vce_greatest = 1.3

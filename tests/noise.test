@@ -285,7 +285,7 @@ test noise-3.5 {a device left out of the 3 dB pad's vectors fails the shares} -b
 
 test noise-3.6 {a supply current under the window stops the bench before its figures} -body {
     figure [run_deck [pad_deck noise_pad_3db {} {5 0.9}]] nf_db
-} -returnCodes error -match glob -result {ngspice exited with 1: *error: the supply draws 5 mA, outside 11 to 24 mA*}
+} -returnCodes error -match glob -result {ngspice exited with 1: *error: the supply draws 5 mA, outside 14 to 24 mA*}
 
 test noise-3.7 {a CE over the window stops the bench and is named} -body {
     figure [run_deck [pad_deck noise_pad_3db {} {15 1.35}]] nf_db

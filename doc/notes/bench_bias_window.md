@@ -27,7 +27,8 @@ The window is stated once near the top of each deck.
 
 | Decks | Supply, high gain (mA) | Supply, low power (mA) | CE VCE (V) |
 |---|---|---|---|
-| noise, coupling, tone, kick, p1db, power, model bench (macro) | 11 to 24 | 5.5 to 12 | 0.5 to 1.3 |
+| noise, coupling, tone, kick, p1db, power, supply, bias_dac | 14 to 24 | 7 to 12 | 0.5 to 1.3 |
+| model bench (macro) | 11 to 24 | 5.5 to 12 | 0.5 to 1.3 |
 | sp | 3.5 to 24 | 1.75 to 12 | 0.5 to 1.3 |
 | lb_sweep, model bench (one section) | 5.5 to 12 | 2.75 to 6 | 0.5 to 1.3 |
 | lb_sweep_input (stage 1 alone) | 5.5 to 10 | 2.75 to 5 | 0.5 to 1.3 |
@@ -89,3 +90,37 @@ other benches' floor of 11 mA in the sp deck the fault's runs stopped, and
 signoff reported that no item of s21_hg went from pass to fail. The same
 scratch run with `tests/faults/lb2_decimal_slip.patch` and the mu row caught
 that fault too.
+
+## Floor raised after stage 2's current rose
+
+Stage 2 now runs 7 DAC units at 2.1 mA a unit, so it alone draws about
+10.4 to 10.8 mA in the high-gain range and 5.3 to 5.5 mA in the low-power
+range. With IREF1 left open, the macro then sat 0.2 to 0.6 mA under the old
+floor of 11 mA, and in the low-power range at tt only 0.07 mA under 5.5 mA:
+a few per cent of process spread would have let an unbiased stage 1 through.
+The floor of the macro benches is now 14 mA in the high-gain range and 7 mA
+in the low-power one, about 20 % under the least fully biased macro and 30 %
+over the macro with stage 1 unbiased.
+
+| Corner | Macro, high gain (mA) | Macro, low power (mA) | IREF1 open, high gain (mA) | IREF1 open, low power (mA) |
+|---|---|---|---|---|
+| tt | 18.10 | 9.26 | 10.57 | 5.43 |
+| slow_cold | 17.88 | 9.09 | 10.44 | 5.32 |
+| slow_hot | 17.78 | 9.09 | 10.40 | 5.32 |
+| fast_cold | 18.40 | 9.41 | 10.75 | 5.53 |
+| fast_hot | 18.53 | 9.52 | 10.84 | CE unit 1 of stage 1 at 1.59 V |
+
+The macro's figures are from `signoff sim signoff/invar_dband.toml power
+--corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at hg=0,1 --samples 0`
+on commit 3112a40 with the drawn leaves extracted; the IREF1 columns from the
+same command on a scratch copy with `iref1` removed from the power bench, not
+committed. Each IREF1-open case at tt, the slow corners and fast_cold stopped
+with an error under the new floor; the fast_hot cases are from the same copy
+with the old floor, where they stopped already (10.84 mA lies under 14 mA
+too). At
+the fast corners in the low-power range the unbiased stage's CE floats above
+the VCE window's ceiling, so that check stops it too. The model bench's
+macro deck keeps a floor of twice one section's 5.5 mA. It writes its
+section decks and its macro deck with the same reference sinks, and each
+section deck checks its one stage against the 5.5 mA floor, which an
+unbiased stage misses by far; its macro floor was not raised.
