@@ -9,8 +9,9 @@
 * the reference to an output unit is set by the finger count. The reference's own
 * mismatch is copied into every unit and dominates the output spread: the kit's
 * 4.5 mV um (threshold) and 0.4 % um (mobility) at W L = 120 um2 and gm/Id of
-* 5.5 to 6 /V give 0.25 % (1 sigma), and the ten output units add 0.07 % to that.
-* Forty fixed-seed samples of the kit's mismatch sections gave 0.30 % at tt.
+* 5.5 to 6 /V give 0.25 % (1 sigma), and the output units, twice units, add
+* 0.07 % or less to that. Forty fixed-seed samples of the kit's mismatch
+* sections gave 0.30 % at tt with units 5.
 xreference iref iref vcc vcc sg13_hv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 50 uA at VSG 0.99 V, vdsat 0.25 V (tt)
 
 * Always-on half
