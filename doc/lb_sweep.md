@@ -41,39 +41,38 @@ fT, so fast_cold sets the bound.
 
 ![MAG and least mu against Lb](lb_sweep.png)
 
-The figure and the table come from `make lb-sweep` on 2026-12-23 at commit
-44eab5f, with seed 1, the nominal Lb lines at 5 um (1.07 pH as reported) and
-the 155 um stub; the figure's title names the commit it was drawn at. The
-leaves were extracted by Magic (capacitance only), and the wires between them
-are lumped lines of their drawn length. The last two columns
-are the least mu and mu-prime from 100 to 300 GHz, which you read from the
-same files with
-`tclsh tools/sparam.tcl --from 100e9 --band no FILE`. Give `--band no`:
-without it the tool also works out the band figures, and stops with an error
-on a file whose S21 has no peak with 3 dB edges inside the sweep, which a
-stage between 50 ohm ports need not have.
+The figure and the table come from the lb_sweep bench's runs in `signoff run
+signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of commit a3747ea
+(the cases `make lb-sweep` runs: fast_cold and slow_hot, both ranges), with
+seed 1, the nominal Lb lines at 5 um (1.07 pH as reported) and the 155 um
+stub; the figure was drawn from that run by `tools/plot_lb_sweep.tcl`, and
+its title names the run. The leaves were extracted by Magic (capacitance
+only), and the wires between them are lumped lines of their drawn length.
+Stage 2 runs at 2.1 mA a unit (its DAC at units 7).
 
-| Corner | Range | MAG at 5 um | mu_at_1p2_min | lb_limit_ph | mu, 100 to 300 GHz, at 1.0 and 1.2 times Lb | mu-prime, 100 to 300 GHz, at 1.0 and 1.2 times Lb |
+| Corner | Range | MAG at 5 um | mu and mu-prime at nominal Lb | mu_at_1p2_min | mu and mu-prime at 1.6 times Lb | lb_limit_ph |
 |---|---|---|---|---|---|---|
-| fast_cold | hg = 1 | 16.97 dB | 0.265 | 0.002 | 0.957 and 0.949 | 0.408 and 0.265 |
-| fast_cold | hg = 0 | 15.48 dB | 0.609 | 0.427 | 0.982 and 0.975 | 0.726 and 0.609 |
-| slow_hot | hg = 1 | 8.24 dB | 1.041 | none to 3.2 | 1.164 and 1.162 | 1.468 and 1.466 |
-| slow_hot | hg = 0 | 6.38 dB | 1.042 | none to 3.2 | 1.179 and 1.178 | 1.504 and 1.503 |
+| fast_cold | hg = 1 | 17.38 dB | -0.371 (45 GHz) and 0.388 (300 GHz) | -0.372 | -0.372 and -0.058 | 0.002 |
+| fast_cold | hg = 0 | 16.36 dB | 0.969 and 0.561 (300 GHz) | 0.433 | 0.945 and 0.138 | 0.427 |
+| slow_hot | hg = 1 | 8.56 dB | 1.040 and 1.054 | 1.040 | 1.040 and 1.054 | none to 3.2 |
+| slow_hot | hg = 0 | 7.47 dB | 1.041 and 1.057 | 1.041 | 1.041 and 1.057 | none to 3.2 |
 
 Stage 2 alone does not meet the margin that the design review asks for
 (*invar-dband design review*, Review of the first cut, finding 20): each stage
 alone stable to at least 1.5 times Lb at fast_cold and slow_hot. At fast_cold,
-high gain, it is not stable at any swept Lb: mu reads 0.631 near 44 GHz at the
-nominal lines, the emitter bypass's dip of finding 20, and mu-prime 0.408 at
-300 GHz, where |S22| of the stage alone rises above 1. In the low-power range
-it holds only below 0.4 times Lb. At slow_hot the stage is stable up to three
-times Lb in both ranges, with its least mu, 1.041 near 21 GHz, below 1.1 at
-every Lb. The macro with its matching networks and stage 1's damped Lb lines
-is stable: its mu rows, swept to 300 GHz in CI and to 450 GHz in one scratch
-run (doc/notes/stage_placement.md).
-notes/lb_sweep_fast_cold_stability.md gives what is known of
-each dip's cause. These figures describe one stage between 50 ohm ports, and
-the sp bench's mu and mu_prime rows judge the macro with its matching networks.
+high gain, it is not stable at any swept Lb: mu reads -0.371 near 45 GHz at
+the nominal lines, the emitter bypass's dip of finding 20, which deepened from
+0.631 when the stage's current rose from 1.5 to 2.1 mA a unit, and mu-prime
+0.388 at 300 GHz, where |S22| of the stage alone rises above 1. In the
+low-power range it holds only below 0.4 times Lb. At slow_hot the stage is
+stable up to three times Lb in both ranges, with its least mu, 1.040 near
+21 GHz, below 1.1 at every Lb. The macro with its matching networks and stage
+1's damped Lb lines is stable: its mu rows, swept to 300 GHz in CI
+(doc/notes/stage_placement.md gives one scratch run to 450 GHz on an earlier
+circuit). notes/lb_sweep_fast_cold_stability.md and notes/margin_front.md
+give what is known of each dip's cause and the attempts to remove it. These
+figures describe one stage between 50 ohm ports, and the sp bench's mu and
+mu_prime rows judge the macro with its matching networks.
 
 ## Stage 1 alone
 
@@ -91,11 +90,13 @@ in series with the output port. `make lb-sweep` draws it to the figure below; fo
 
 ![MAG and least mu against Lb, stage 1 alone](lb_sweep_input.png)
 
-The figure and the table come from the stage 1 half of `make lb-sweep`
+The table comes from the stage 1 half of `make lb-sweep`
 (`signoff sim signoff/invar_dband.toml lb_sweep_input --corner
 fast_cold,slow_hot --at hg=0,1 -j 2`) on 2026-12-23 at commit 13ec5ba, with
 seed 1, the drawn leaves extracted by Magic (capacitance only) and the wires
-between them lumped at their drawn length.
+between them lumped at their drawn length. The lb_sweep_input runs in `signoff
+run signoff/invar_dband.toml` on a fresh clone of commit a3747ea gave the same
+figures to the printed digit, and the figure is drawn from that run.
 
 | Corner | Range | MAG at 24 um | mu and mu-prime at nominal Lb | mu_at_1p2_min | mu and mu-prime at 1.6 times Lb | lb_limit_ph |
 |---|---|---|---|---|---|---|
