@@ -367,8 +367,9 @@ Review of the drawn core
 ------------------------
 
 Findings 24 to 31 of *invar-dband design review*, section "Review of the
-drawn core". Figures are from ``signoff run`` of commit 69ffdf4 on a fresh
-clone (drawn leaves extracted) unless a row says otherwise.
+drawn core". Figures are from ``signoff run`` of commit a3747ea on a fresh
+clone (drawn leaves extracted; the circuit is that of commit 69ffdf4) unless
+a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -387,21 +388,25 @@ clone (drawn leaves extracted) unless a row says otherwise.
        lines 24 um. S21 13.41 dB (12.92 with 2 % more capacitance), S11 at
        fast_cold -10.05 dB and -9.56 dB at 1.2 times Lb. Recentring moved
        the fast corners' sigma over 0.4 dB (note ``margin_front``).
-     - Rows s21_margin (open), s21_lb, s11_margin, s11_lb; capacitance runs
-       in ``signoff/pending``.
+     - Rows s21_margin (open), s21_lb, s11_margin, s11_lb; the capacitance
+       runs (2 % up and down, five corners) in ``doc/crossings.md``, section
+       "Model error and excess phase on the present circuit".
    * - 25
      - Noise figure 0.03 dB from its limit; 9.033 dB at a crossing.
      - serious
-     - Partly fixed: 8.918 dB at slow_hot, 8.997 dB at ss with bcs passives.
-       No lever off the front found (note ``margin_front``).
-     - Row nf_margin (open); crossing configuration's nf_hg, judged in CI.
+     - Partly fixed: 8.918 dB at slow_hot, 8.997 dB at ss with bcs passives,
+       9.019 dB at slow_hot with the capacitances 2 % up. No lever off the
+       front found (note ``margin_front``).
+     - Row nf_margin (open); crossing configuration's nf_hg, judged in CI;
+       ``doc/crossings.md``.
    * - 26
      - The mismatch row is a tuned point estimate.
      - serious
      - ``make mismatch`` writes 200 samples of another draw with the 95 %
-       interval; a 100-sample run of seed 3 read 0.313 dB at fast_cold
-       against 0.394 dB on the lock's seeds. The 200-sample run was not made
-       in this change.
+       interval. On the present circuit (fresh clone of 69ffdf4) it reads
+       0.288 dB at fast_cold (0.263 to 0.320 dB) and 0.212 dB at slow_hot
+       (0.193 to 0.235 dB), against 0.394 and 0.240 dB on the lock's 40
+       seeds; recorded in the datasheet, not used to tune.
      - Rows s21_sigma, s21_sigma_margin (open); ``tests/sigma_interval.test``.
    * - 27
      - S21 follows VCC.
@@ -413,19 +418,27 @@ clone (drawn leaves extracted) unless a row says otherwise.
    * - 28
      - The IREF pins' direction written backwards.
      - serious
-     - Fixed in the README, the datasheet and every bench comment.
-     - Read, no test.
+     - Fixed in the README, the datasheet and every bench comment; the
+       pins' level is stated as 0.82 to 1.20 V.
+     - Every bench sinks each pin's 50 uA to ground; rows iref_pin_low and
+       iref_pin_high (bias_dac bench) hold the level at 0.82 to 1.20 V.
    * - 29
      - No bench checks its operating point.
      - minor
      - Fixed: every deck checks the supply current and each CE's VCE
-       against a stated window (note ``bench_bias_window``).
-     - ``tests/model_bench.test``, ``tests/noise.test``.
+       against a stated window (note ``bench_bias_window``). After stage 2's
+       current rose, the macro benches' floor went to 14 and 7 mA, so a macro
+       with stage 1 unbiased (10.4 to 10.8 mA) still stops.
+     - ``tests/model_bench.test``, ``tests/noise.test``; IREF1-open copies
+       of the power bench at the five corners (note).
    * - 30
      - Stage 2 alone unstable at fast_cold.
      - minor
-     - Open, with three attempts (note ``margin_front``).
-     - Rows stage2_alone_*, in ``signoff/pending``.
+     - Open, with three attempts (note ``margin_front``). Stage 1 alone is
+       now benched too (lb_sweep_input) and is unstable at fast_cold as
+       well (mu 0.769, mu-prime 0.132), with three attempts (note
+       ``stage1_alone_stability``).
+     - Rows stage2_alone_* and stage1_alone_*, in ``signoff/pending``.
    * - 31
      - ``make tone`` fails on a fresh clone.
      - minor
@@ -454,22 +467,26 @@ draw-order decks. No serious fault was found.
        other fixed-seed draws; the sigma figures before and after compare
        different samples.
      - minor
-     - Open: compare with ``make mismatch`` on both commits.
+     - Open: ``make mismatch`` was run on the present circuit only (0.288 dB
+       at fast_cold), not on commit ac71305.
      - Row s21_sigma_margin, in ``signoff/pending``.
    * - 2
      - IREF1 reads 1.197 V at fast_hot in the low-power range, above the
        stated 1.19 V.
      - minor
-     - Open: the README and datasheet are to state 0.82 to 1.21 V.
-     - Power bench.
+     - Fixed: the README and datasheet state 0.82 to 1.20 V.
+     - Power bench; rows iref_pin_low and iref_pin_high (bias_dac bench).
    * - 3
      - ``benches/bias_dac.sp`` cannot run (a device it saves no longer
        exists, and its vss floats) and benches only units = 5.
      - minor
-     - Open: no configuration runs it.
-     - None yet.
+     - Fixed: the bench runs the whole macro through a RANGE edge in both
+       directions, each DAC loaded by its stage (note ``bias_dac_bench``).
+     - Rows dac1_* and dac2_* and the IREF rows, in the macro's
+       configuration.
    * - 4
      - Stale text in the README blocks table and two comments.
      - minor
-     - Partly fixed (cascode_core's comment).
+     - Fixed: the README's blocks and benches tables and the DAC's
+       comment.
      - Read, no test.
