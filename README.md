@@ -24,15 +24,16 @@ range for imaging or the low-power range for standby scanning.
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
 `signoff run signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of
-commit 69ffdf4, at the five corners of the specification. In every figure the
+commit a3747ea, at the five corners of the specification. In every figure the
 drawn leaves are their extracted netlists, capacitance only, and every wire
 between them is a lumped line of its drawn length; the matching networks, the
 load stubs, the bias DACs and each stage's decoupling are schematic, so
-signoff labels the run "on the schematic". The rows not met stand in
-`signoff/pending` with their best figures and attempts. Both planted circuit
-faults were caught in that run, and the core configuration signed off
-(SIGNOFF PASS). The crossing configuration met all six of its rows; its noise
-figure at ss transistors with bcs passives reads 8.997 dB.
+signoff labels the run "on the schematic". The run ended SIGNOFF OPEN: the
+rows not met stand in `signoff/pending` with their best figures and attempts.
+Both planted circuit faults were caught in that run, and the core
+configuration and the crossing configuration signed off (SIGNOFF PASS) on the
+same clone; the crossing configuration's noise figure at ss transistors with
+bcs passives reads 8.997 dB, 0.003 dB inside its limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,6 +66,11 @@ figure at ss transistors with bcs passives reads 8.997 dB.
 | Stage 2 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.37155 |  | fast_cold hg=1 | -0.37155 | 1.0408 | missed on the schematic |
 | Stage 2 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.37244 |  | fast_cold hg=1 | -0.37244 | 1.0408 | missed on the schematic |
 | Stage 2 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.058335 |  | fast_cold hg=1 | -0.058335 | 1.0569 | missed on the schematic |
+| Stage 1 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.76937 |  | fast_cold hg=1 | 0.76937 | 1.0316 | missed on the schematic |
+| Stage 1 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.13204 |  | fast_cold hg=1 | 0.13204 | 1.0617 | missed on the schematic |
+| Stage 1 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.18039 |  | fast_cold hg=1 | 0.18039 | 1.0316 | missed on the schematic |
+| Stage 1 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.66581 |  | fast_cold hg=1 | 0.66581 | 1.0315 | missed on the schematic |
+| Stage 1 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.22994 |  | fast_cold hg=1 | 0.22994 | 1.0616 | missed on the schematic |
 | S21 at 140 GHz, high-gain range, 1 dB over the specification's limit | at least 14 | 13.408 | dB | slow_hot hg=1 | 13.408 | 30.989 | missed on the schematic |
 | S21 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at least 13 | 13.308 | dB | slow_hot gnd_scale=1 hg=1 lb_scale=0.8 | 13.308 | 31.34 | met on the schematic |
 | S11 at 140 GHz, high-gain range, 2 dB under the specification's limit | at most -10 | -10.045 | dB | fast_cold hg=1 | -13.448 | -10.045 | met on the schematic |
@@ -73,6 +79,16 @@ figure at ss transistors with bcs passives reads 8.997 dB.
 | S21 at 140 GHz, low-power range, 1.5 dB over the specification's limit | at least 10.5 | 10.787 | dB | slow_hot hg=0 | 10.787 | 28.093 | met on the schematic |
 | Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, 0.1 dB under the specification's limit | at most 0.3 | 0.39389 | dB | fast_cold hg=1, sigma of 40 samples | 0.20826 | 0.39389 | missed on the schematic |
 | Change of S21 at 140 GHz from 1.9 to 2.1 V, high-gain range, at each corner's process and temperature | at most 0.2 | 0.66602 | dB | slow_hot hg=1 | 0.16215 | 0.66602 | missed on the schematic |
+| Stage 1 DAC (5 units), output current in the high-gain range, 1.5 mA within 5 % | at least 1.425, at most 1.575 | 1.5061 | mA | fast_hot hg=0 | 1.5005 | 1.5061 | met on the schematic |
+| Stage 2 DAC (7 units), output current in the high-gain range, 2.1 mA within 5 % | at least 1.995, at most 2.205 | 2.108 | mA | fast_hot hg=0 | 2.0996 | 2.108 | met on the schematic |
+| Stage 1 DAC, low-power over high-gain output current, half within 5 points | at least 45, at most 55 | 50.036 | % | slow_hot hg=0 | 50.017 | 50.036 | met on the schematic |
+| Stage 2 DAC, low-power over high-gain output current, half within 5 points | at least 45, at most 55 | 50.055 | % | slow_hot hg=0 | 50.022 | 50.055 | met on the schematic |
+| Stage 1 DAC, output PMOS source-drain voltage over its vdsat, high-gain range | at least 0.2 | 0.62078 | V | slow_hot hg=0 | 0.62078 | 0.91439 | met on the schematic |
+| Stage 2 DAC, output PMOS source-drain voltage over its vdsat, high-gain range | at least 0.2 | 0.53194 | V | slow_hot hg=0 | 0.53194 | 0.86408 | met on the schematic |
+| Stage 1 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.60451 | us | slow_hot hg=0 | 0.011415 | 0.60451 | met on the schematic |
+| Stage 2 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.84936 | us | slow_hot hg=0 | 0.017194 | 0.84936 | met on the schematic |
+| Least IREF pin voltage, both pins, both ranges | at least 0.8 | 0.82249 | V | slow_cold hg=0 | 0.82249 | 1.1922 | met on the schematic |
+| Greatest IREF pin voltage, both pins, both ranges | at most 1.2 | 1.1967 | V | fast_hot hg=0 | 0.82688 | 1.1967 | met on the schematic |
 
 The same run's power bench gives the bias points below in the high-gain range
 (volts; the collector-emitter voltage of the first CE and CB unit of stage 1,
@@ -92,10 +108,23 @@ against stage 1's 1.5 mA (`bias_dac` with `units` 7 and 5). The margin targets
 (S21 of 14 dB, noise figure of 8.5 dB, sigma of 0.3 dB, S21 within 0.2 dB from
 1.9 to 2.1 V, each stage stable alone) are project rows; those still unmet are
 in `signoff/pending` with the attempts, and `doc/notes/margin_front.md` gives
-the fronts that bound them. Copies of this run's decks with the npn13G2
-junction capacitances 2 % up read 12.92 dB of S21 and 9.02 dB of noise figure
-at slow_hot; with the kit's excess phase on at fast_cold, mu falls to 0.91
-near 289 GHz (`signoff/pending`, crossing_nqs_fast_cold).
+the fronts that bound them. Neither stage is stable alone at fast_cold
+(stage 1: mu 0.769, mu-prime 0.132; stage 2: mu -0.371), while the macro is.
+
+`make mismatch` on a fresh clone of commit 69ffdf4 (the same circuit; 200
+samples of seed 7, drawn leaves extracted) reads a sigma of S21 of 0.288 dB
+at fast_cold (95 % interval 0.263 to 0.320 dB) and 0.212 dB at slow_hot
+(0.193 to 0.235 dB), against the 0.394 and 0.240 dB of the s21_sigma row's
+40 samples.
+
+`doc/crossings.md` gives copies of the sign-off run's decks with the npn13G2
+junction capacitances 2 % up and down and with the kit's excess phase on, at
+the five corners. With the capacitances 2 % up, S21 at slow_hot reads
+12.92 dB (12.83 dB at 0.8 times Lb) and the noise figure 9.02 dB, both past
+the specification's limits; with the excess phase on at fast_cold, the
+output shows negative resistance near 290 GHz (mu 0.909, mu-prime -0.764).
+Both stand in `signoff/pending` (s21_margin, nf_margin,
+crossing_nqs_fast_cold).
 
 ## Pins
 
@@ -105,14 +134,14 @@ near 289 GHz (`signoff/pending`, crossing_nqs_fast_cold).
 | RFOUT | RF output | DC ground through the output stub | 50 ohm, 12 fF pad |
 | VCC | supply | 1.9 to 2.1 V | every block |
 | GND | ground | 0 V | one substrate ground; every block's ground pin is named `vss`, because ngspice joins any node named `gnd` to node 0 |
-| IREF1, IREF2 | reference current, out of the macro | 0.82 V (slow_cold) to 1.19 V (fast_hot) | 50 uA for each stage, sourced by the DAC's diode-connected PMOS reference from VCC; your circuit sinks it to ground and must hold 50 uA from 0.82 to 1.19 V at the pin |
+| IREF1, IREF2 | reference current, out of the macro | 0.82 V (slow_cold) to 1.20 V (fast_hot) | 50 uA for each stage, sourced by the DAC's diode-connected PMOS reference from VCC; your circuit sinks it to ground and must hold 50 uA from 0.82 to 1.20 V at the pin |
 | RANGE | static control | VCC CMOS | 1 selects high gain, 0 low power |
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| hbt_array | `spice/hbt_array.sp`, drawn | four CE and four CB npn13G2 (Nx=1, 1.5 mA each) with the mirror reference at the row's centre (CE CE REF CE CE), each CB above its CE; CE bases on a TopMetal1 bus fed at the centre, CB bases on one fed from both ends |
+| hbt_array | `spice/hbt_array.sp`, drawn | four CE and four CB npn13G2 (Nx=1, 1.5 mA each in stage 1 and 2.1 mA in stage 2) with the mirror reference at the row's centre (CE CE REF CE CE), each CB above its CE; CE bases on a TopMetal1 bus fed at the centre, CB bases on one fed from both ends |
 | emitter_net | `spice/emitter_net.sp`, drawn | one CE pair's R_E of 16.5 ohm (rppd) and its 11 um cap_rfcmim bypass |
 | base_cap | `spice/base_cap.sp`, drawn | half of C_B: two 10 um cap_rfcmim plates, each with its own feed; a stage has one each side of its row |
 | mirror | `spice/mirror.sp`, drawn | R_B with its four copies in the reference's base path (N = 4) in one common-centroid row, and the reference's own R_E of 33 ohm |
@@ -178,7 +207,7 @@ Run the tests:
 | `make layout` | draws the leaves into `build/layout/`, which the bench targets do first when it lacks them |
 | `make tone`, `make sp`, `make noise`, `make power`, `make p1db` | one bench at the typical corner |
 | `make kick` | the kick bench at fast_cold, both ranges |
-| `make lb-sweep` | the Lb sweep at fast_cold and slow_hot in both ranges, plotted to `doc/lb_sweep.png` (needs gnuplot-nox) |
+| `make lb-sweep` | the Lb sweep of each stage alone at fast_cold and slow_hot in both ranges, plotted to `doc/lb_sweep.png` (stage 2) and `doc/lb_sweep_input.png` (stage 1; needs gnuplot-nox) |
 | `make signoff` | `signoff run signoff/invar_dband.toml`, every row at every corner |
 | `make model-test` | the real-number model's testbench, planted slips in copies of the model, and its lint |
 | `make model-figures` | the model's figures table, `model/invar_dband_figures.svh`, from the model bench's runs in `RUN` (default `build/signoff/invar_dband`) |
@@ -221,15 +250,22 @@ macro left unbiased never passes a row (`doc/notes/bench_bias_window.md`).
 | coupling | `.ac` current into the top of Lload2, 130 to 150 GHz | top_coupling_pct |
 | kick | transient: a 0.5 mA, 3 ps current pulse into the CB-base side of each Lb and into stage 2's base, `tools/kick.tcl` | ring_pct, the RF residue 1 ns after each kick over its peak |
 | lb_sweep | `.sp` of stage 2 alone, its Lb lines' length swept | MAG and least mu for each Lb (see `doc/lb_sweep.md`) |
-| bias_dac | transient of the DAC alone | output currents and headroom |
+| lb_sweep_input | `.sp` of stage 1 alone with its damping, its Lb lines' length swept | as lb_sweep |
+| supply | `.op` and `.sp` at 140 GHz at 1.9 and 2.1 V | s21_low_db, s21_high_db, s21_supply_db |
+| bias_dac | transient of the whole macro through a RANGE edge, each DAC loaded by its stage | each DAC's current in both ranges, the range ratio, the output devices' margin over vdsat, the settling time after the edge, the IREF pins' voltage in both ranges |
 | model | command bench (`tools/model_bench.tcl`): `.sp` and `.noise` at 140 GHz of each section alone (section 2 from four sources, for its noise parameters), the model in Icarus on those figures and on the committed table, and the whole macro | s21_err_db, nf_err_db, s11_err_db, s22_err_db, idd_err_pct, table_s21_err_db, table_nf_err_db, and each figure of the macro and the model |
 
 The project's own rows, beside the specification's, hold the in-band mu and
 mu-prime at 1.1 or more (Lb at 0.8, 1.0 and 1.2 times, both ranges, ground
 returns as planned and doubled), the locked stability limits with every ground
 return doubled, the kick's ring-down under 1 % at fast_cold with Lb at 1.2
-times, and the coupling between the load tops; a stretch row prints the
-spread of S21 from 130 to 150 GHz.
+times, the coupling between the load tops, each stage alone against its Lb
+(lb_sweep and lb_sweep_input), each DAC's current, range ratio, headroom and
+settling and the IREF pins' level (bias_dac), the change of S21 over the
+supply range (supply), and the margin targets (S21 of 14 dB, S11 of -10 dB,
+noise figure of 8.5 dB, 10.5 dB in the low-power range, sigma of 0.3 dB,
+S21 and S11 at 0.8 and 1.2 times Lb); a stretch row prints the spread of S21
+from 130 to 150 GHz.
 
 ## S-parameter extraction
 
@@ -269,8 +305,9 @@ ports, and `tests/invar_dband_tb.sv` is its self-checking testbench.
 
 `signoff/pending` lists every row not met yet with its best figure, and every
 part of the specification not built yet: the parts of the macro outside the
-drawn core, the in-band mu margin, stage 2 alone at fast_cold, and the targets
-that the redesign set itself but did not reach.
+drawn core, the in-band mu margin, each stage alone at fast_cold, the
+margin targets not reached, and the runs outside CI that miss: the junction
+capacitances 2 % up at slow_hot and the excess phase on at fast_cold.
 `doc/crossings.md` gives the runs at the crossings of the corners, and
 `signoff/invar_dband_crossings.toml` holds the specification's S-parameter,
 noise and stability rows at those four crossings in CI.

@@ -10,9 +10,9 @@ biased by its own emitter-degenerated npn13G2 mirror, fed by an sg13_hv current
 DAC, and the RANGE pin selects the high-gain range for imaging or the
 low-power range for standby scanning. Input and output are matched to 50 ohm.
 
-Every figure in this datasheet is from the sign-off run of commit d7391d8
-(`signoff run signoff/invar_dband.toml`, 2026-12-23), unless a figure names
-another run. In that run the drawn leaves of the core (each stage's HBT row,
+Every figure in this datasheet is from the sign-off run of commit a3747ea
+on a fresh clone (`signoff run signoff/invar_dband.toml`, 2026-12-23),
+unless a figure names another run. In that run the drawn leaves of the core (each stage's HBT row,
 emitter networks, base capacitors, mirror and Lb damping, and the coupling
 capacitor) are their extracted netlists, capacitance only, and every wire
 between them is a lumped line of its drawn length. The matching networks, load stubs, bias
@@ -47,8 +47,8 @@ real-number model cascades the two sections.
 | RFOUT | RF output | DC ground through the output stub | 50 ohm output, 12 fF pad |
 | VCC | supply | 1.9 to 2.1 V | supply of both stages and both DACs |
 | VSS | ground | 0 V | common ground and substrate |
-| IREF1 | reference current, out | 0.82 to 1.19 V at the pin | 50 uA sourced by the macro for stage 1, to be sunk to ground |
-| IREF2 | reference current, out | 0.82 to 1.19 V at the pin | 50 uA sourced by the macro for stage 2, to be sunk to ground |
+| IREF1 | reference current, out | 0.82 to 1.20 V at the pin | 50 uA sourced by the macro for stage 1, to be sunk to ground |
+| IREF2 | reference current, out | 0.82 to 1.20 V at the pin | 50 uA sourced by the macro for stage 2, to be sunk to ground |
 | RANGE | static control | CMOS, 0 or VCC | 1 selects the high-gain range, 0 the low-power range |
 
 Both RF pins sit at DC ground, so you need no DC block on the board side.
@@ -56,7 +56,7 @@ Each IREF pin is the drain and gate of its DAC's diode-connected PMOS
 reference, whose source is at VCC, so the macro sources the reference current
 out of the pin. Your bias circuit sets it by sinking 50 uA from each pin to
 ground, and it must hold 50 uA while the pin sits between 0.82 V (slow_cold)
-and 1.19 V (fast_hot). A pin left open leaves its stage unbiased.
+and 1.20 V (fast_hot). A pin left open leaves its stage unbiased.
 
 ## Operating conditions
 
@@ -78,42 +78,47 @@ and 85 C).
 | RF input power at 140 GHz, continuous | -34 dBm |
 | Supply voltage VCC | 2.1 V |
 
-Above the input rating, the four common-base units of stage 2 swing past the
-kit model's vce_max of 1.6 V at fast_cold. On that commit the p1db bench
-stepped the input by 2 dB from -40 dBm and reported each npn13G2 that passed
-vce_max. The present bench searches for the 1 dB point in fewer and uneven
-steps, so it no longer gives these levels (`doc/notes/p1db_run_time.md`). The
-tt figures are from the sign-off run; the other corners are from `signoff sim
-signoff/invar_dband.toml p1db` at slow_cold, slow_hot, fast_cold and fast_hot
-on the same commit, in the high-gain range.
+Above the input rating, the common-base units of stage 2 swing past the kit
+model's vce_max of 1.6 V at fast_cold; the rating keeps at least 3 dB under
+the lowest level where they do. The p1db bench's search steps the input towards
+the 1 dB point, and ngspice reports each npn13G2 that passes vce_max in a
+step. The tt figures are from the sign-off run; the other corners are from
+`signoff sim signoff/invar_dband.toml p1db --corner
+slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --at hg=1` on a fresh clone
+of the same commit, in the high-gain range. The search's steps are uneven, so
+the level where vce_max is first passed lies between the last two columns.
 
-| Corner | Input 1 dB compression (dBm) | First step past vce_max (dBm) | Last step inside (dBm) |
+| Corner | Input 1 dB compression (dBm) | Highest step inside vce_max (dBm) | Lowest step past vce_max (dBm) |
 |---|---|---|---|
-| tt | -21.1 | -22 | -24 |
-| slow_cold | -17.0 | -18 | -20 |
-| slow_hot | -14.3 | -12 | -14 |
-| fast_cold | -28.0 | -32 | -34 |
-| fast_hot | -25.6 | -26 | -28 |
+| tt | -22.8 | -22.2 | -19.1 |
+| slow_cold | -18.4 | -18.3 | -16 |
+| slow_hot | -15.8 | -15 | none up to -15 |
+| fast_cold | -29.5 | -30.7 | -29.5 |
+| fast_hot | -27.7 | -27 | none up to -27 |
 
-At every corner but slow_hot the CB units leave their safe area before the
-macro compresses, so the compression point is not a safe input level. No run
-above the operating supply range was made, so 2.1 V is also the supply's
-limit. Only the high-gain range was run with large signals.
+At tt and slow_cold the CB units leave their safe area less than 4 dB above
+the compression point, and at fast_cold at or below it, so the compression
+point is not a safe input level. No run above the operating supply range was made, so 2.1 V
+is also the supply's limit. Only the high-gain range was run with large
+signals.
 
 ## The RANGE pin
 
-RANGE switches half of each DAC's output units. In the high-gain range each
-DAC gives 1.5 mA to its stage's mirror, and in the low-power range 0.75 mA.
-After RANGE rises, the bias dips for about 0.5 us while the switched units'
-gates share their charge with the bias line, and then settles.
+RANGE switches half of each DAC's output units. In the high-gain range stage
+1's DAC gives 1.5 mA to its mirror and stage 2's 2.1 mA, and in the
+low-power range half of that (the bias_dac bench reads 1.500 to 1.506 mA and
+2.100 to 2.108 mA over the five corners, and a ratio of 50.02 to 50.06 %).
+After RANGE changes, each DAC's output settles within 1 % in 0.85 us or less;
+entering the high-gain range is the slower direction, as the switched units'
+gates share their charge with the bias line.
 
 | Corner | High-gain range (mW) | Low-power range (mW) |
 |---|---|---|
-| tt | 30.2 | 15.4 |
-| slow_cold | 28.3 | 14.4 |
-| slow_hot | 28.2 | 14.4 |
-| fast_cold | 32.1 | 16.4 |
-| fast_hot | 32.4 | 16.7 |
+| tt | 36.2 | 18.5 |
+| slow_cold | 34.0 | 17.3 |
+| slow_hot | 33.8 | 17.3 |
+| fast_cold | 38.6 | 19.8 |
+| fast_hot | 38.9 | 20.0 |
 
 The power is VCC times the supply current after power-up, from the power
 bench's transient.
@@ -122,16 +127,16 @@ bench's transient.
 
 | Corner | RANGE | S21 (dB) | NF (dB) | S11 (dB) | S22 (dB) | in-band mu | in-band mu-prime | Power (mW) | Model S21 error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 (high gain) | 22.84 | 6.14 | -11.94 | -11.91 | 1.097 | 1.547 | 30.2 | 0.068 |
-| tt | 0 (low power) | 19.52 | 6.29 | -13.91 | -11.29 | 1.118 | 1.702 | 15.4 | 0.075 |
-| slow_cold | 1 (high gain) | 18.52 | 6.52 | -11.78 | -11.96 | 1.099 | 1.703 | 28.3 | 0.004 |
-| slow_cold | 0 (low power) | 15.86 | 6.58 | -13.75 | -11.59 | 1.125 | 1.953 | 14.4 | 0.008 |
-| slow_hot | 1 (high gain) | 13.30 | 8.97 | -12.43 | -11.80 | 1.127 | 2.349 | 28.2 | 0.024 |
-| slow_hot | 0 (low power) | 9.99 | 9.28 | -15.52 | -11.57 | 1.177 | 2.729 | 14.4 | 0.005 |
-| fast_cold | 1 (high gain) | 31.18 | 4.35 | -8.51 | -7.37 | 1.078 | 1.248 | 32.1 | 0.087 |
-| fast_cold | 0 (low power) | 27.66 | 4.50 | -8.62 | -6.50 | 1.097 | 1.337 | 16.4 | 0.086 |
-| fast_hot | 1 (high gain) | 27.33 | 5.93 | -10.67 | -8.56 | 1.096 | 1.404 | 32.4 | 0.007 |
-| fast_hot | 0 (low power) | 23.08 | 6.23 | -11.38 | -7.65 | 1.105 | 1.564 | 16.7 | 0.005 |
+| tt | 1 (high gain) | 22.83 | 6.14 | -13.24 | -11.87 | 1.096 | 1.504 | 36.2 | 0.056 |
+| tt | 0 (low power) | 20.08 | 6.28 | -15.45 | -11.31 | 1.116 | 1.651 | 18.5 | 0.070 |
+| slow_cold | 1 (high gain) | 18.61 | 6.51 | -12.86 | -11.61 | 1.102 | 1.695 | 34.0 | 0.006 |
+| slow_cold | 0 (low power) | 16.44 | 6.55 | -14.91 | -11.43 | 1.121 | 1.874 | 17.3 | 0.008 |
+| slow_hot | 1 (high gain) | 13.41 | 8.92 | -13.45 | -11.17 | 1.128 | 2.171 | 33.8 | 0.025 |
+| slow_hot | 0 (low power) | 10.79 | 9.21 | -16.61 | -11.32 | 1.170 | 2.540 | 17.3 | 0.006 |
+| fast_cold | 1 (high gain) | 30.99 | 4.35 | -10.04 | -8.10 | 1.074 | 1.216 | 38.6 | 0.053 |
+| fast_cold | 0 (low power) | 28.09 | 4.48 | -10.11 | -7.05 | 1.092 | 1.296 | 19.8 | 0.065 |
+| fast_hot | 1 (high gain) | 27.30 | 5.92 | -12.27 | -9.30 | 1.092 | 1.349 | 38.9 | 0.022 |
+| fast_hot | 0 (low power) | 23.82 | 6.21 | -13.09 | -8.15 | 1.106 | 1.490 | 20.0 | 0.004 |
 
 The table is printed by `tools/datasheet_table.tcl` from the run's folders.
 
@@ -146,14 +151,30 @@ bench does not run. The power
 is from the power bench. The last column is the real-number model's S21 at
 140 GHz against the transistors' (the specification allows 0.5 dB).
 
-Over 40 fixed-seed mismatch samples of the kit's devices, the standard
-deviation of S21 at 140 GHz in the high-gain range is 0.22 dB at tt, 0.23 dB at slow_cold, 0.18 dB at slow_hot, 0.35 dB at
-fast_cold and 0.26 dB at fast_hot (the specification allows 0.4 dB).
+Over the 40 fixed-seed mismatch samples of the sign-off run, the standard
+deviation of S21 at 140 GHz in the high-gain range is 0.21 dB at tt, 0.23 dB
+at slow_cold, 0.24 dB at slow_hot, 0.39 dB at fast_cold and 0.29 dB at
+fast_hot (the specification allows 0.4 dB).
+
+`make mismatch` draws 200 other samples (seed 7, none shared with those 40)
+at fast_cold and slow_hot. Run on a fresh clone of commit 69ffdf4, whose
+circuit is the present one, on 2026-12-23 with the drawn leaves extracted,
+it reads:
+
+| Corner | Samples | sigma of S21 (dB) | 95 % interval (dB) |
+|---|---|---|---|
+| fast_cold | 200 | 0.288 | 0.263 to 0.320 |
+| slow_hot | 200 | 0.212 | 0.193 to 0.235 |
+
+The interval is the chi-square interval of a standard deviation with 199
+degrees of freedom. The 40-sample figure at fast_cold, 0.394 dB, lies above
+this interval: the 40 samples are one draw, and this run was not used to tune
+the circuit.
 
 ## Curves
 
 Each plot is drawn from that run by `make datasheet RUN=FOLDER LAYOUT=FOLDER
-LABEL="signoff run of commit d7391d8, 2026-12-23"`, with the run's folder
+LABEL="signoff run of commit a3747ea, 2026-12-23"`, with the run's folder
 and the layout that it simulated, and carries that label in its title.
 
 ![S21, S11 and S22 from 100 to 180 GHz](datasheet/s_params.png)
@@ -163,6 +184,8 @@ and the layout that it simulated, and carries that label in its title.
 ![mu and mu-prime from 1 to 300 GHz](datasheet/stability.png)
 
 ![Stage 2 alone, MAG and mu against Lb](datasheet/lb_sweep.png)
+
+Stage 1 alone has its own sweep, in `doc/lb_sweep.md`.
 
 ![S21 over the mismatch samples](datasheet/s21_mismatch.png)
 
@@ -200,9 +223,10 @@ The figures table, `model/invar_dband_figures.svh`, is generated by `make
 model-figures` from the model bench's runs in that run. In CI the model bench
 simulates both sections again at every corner and range, runs the model on
 those figures and on the committed table, and compares each with the whole
-macro on transistors. The worst S21 error is 0.087 dB (fast_cold, high gain)
-and the worst noise figure error 0.005 dB (slow_hot, high gain). S11 and S22
-of the model stray further, by up to 0.36 dB and 0.40 dB. Every error comes
+macro on transistors. The worst S21 error is 0.070 dB (tt, low power)
+and the worst noise figure error 0.004 dB (slow_hot, high gain). S11 and S22
+of the model stray further, by up to 0.34 dB (fast_cold, high gain) and
+0.38 dB (tt, high gain). Every error comes
 from the supply wiring that the two sections share in the macro (1 nH and
 0.5 ohm in the benches), because each section is simulated alone with wiring
 of its own. A scratch run of the model bench with VCC held ideal at the pin,
@@ -216,13 +240,21 @@ S-parameters from 1 to 300 GHz at each corner in each range.
 
 ## Known limits
 
-- In-band stability margin: where |S21| is 0 dB or more, mu reads 1.074
-  at fast_cold with Lb at 1.2 times and the ground returns doubled, against the
+- In-band stability margin: where |S21| is 0 dB or more, mu reads 1.043
+  at fast_cold with Lb at 0.8 times and the ground returns doubled, against the
   project's own 1.1. mu and mu-prime from 1 to 300 GHz stay above 1 at every
   corner, in both ranges, with Lb at plus or minus 20 %.
-- Stage 2 alone is not stable at fast_cold (the Lb sweep above). The macro as a
-  whole is.
-- The spread of S21 from 130 to 150 GHz is 9.2 dB at fast_cold in the
+- Neither stage is stable alone at fast_cold (the Lb sweeps above and in
+  `doc/lb_sweep.md`). The macro as a whole is.
+- Model error: with the npn13G2 junction capacitances 2 % up, S21 at
+  slow_hot reads 12.92 dB and the noise figure 9.02 dB, past the 13 dB and
+  9 dB of the specification (copies of the sign-off run's decks,
+  `doc/crossings.md`).
+- With the kit's excess phase on (`sw_nqs=1`, off by default), the output
+  shows negative resistance near 290 GHz at fast_cold: mu 0.909 and mu-prime
+  -0.764 (`doc/crossings.md`).
+- S21 changes by 0.67 dB at slow_hot from 1.9 to 2.1 V (supply bench).
+- The spread of S21 from 130 to 150 GHz is 8.2 dB at fast_cold in the
   high-gain range. The gain peak is narrow, so the gain at the band's edges
   falls well below its value at 140 GHz.
 - Only the core is drawn. The matching networks, stubs, pads, DACs and
