@@ -112,7 +112,7 @@ xcib ibias gs cap_cmim w=26u l=26u
 xrbr vcc vtop gs rsil w=6u l=2u
 
 * RF decoupling at the top of the load
-* 2 pF to ground, damped by 4 ohm and 2 pF
+* 2 pF to ground, damped by 10 ohm and 2 pF
 xcdec vtop gs gs cap_rfcmim w=36u l=36u wfeed=10u
 xrdamp vtop damp gs rppd w=20u l=0.5u
 xcdamp damp gs cap_cmim w=36u l=36u

@@ -96,13 +96,12 @@ fast_cold with Lb 0.8 times and the return doubled (1.043).
 3. **An RC from each end of stage 2's CB-base bus to ground**: 4 um of
    TopMetal1 feed (z0 64 ohm, Q 20), an rppd of 5 ohm (40 um wide, 0.5 um
    long), a 5.8 um cap_cmim (about 50 fF) and its own 0.5 pH via stack to the
-   ground plane (scaled by the ground-return parameter). At 290 GHz the 50 fF
-   is small beside the resistor and the bus becomes resistive (5.3 - j1.4 ohm
-   instead of 2.4 + j15.4), while at 140 GHz the cap's reactance keeps the
+   ground plane (scaled by the ground-return parameter). At 290 GHz the two
+   RCs make the bus resistive (5.3 - j1.4 ohm instead of 2.4 + j15.4), while at 140 GHz the cap's reactance keeps the
    bus near its old value (0.48 + j3.17 ohm instead of 0.30 + j2.91). Stage
    2's output then reads +3.0 - j16.0 ohm at 290 GHz. It meets every
-   condition above, but it is not in the circuit of commit a3747ea: it has
-   not been drawn, and the feed and via are estimates.
+   condition above, and it was taken (see Fix). It is not drawn, and the
+   feed and via are estimates.
 
    | Figure | Now | With the RC |
    |---|---|---|
@@ -129,3 +128,18 @@ fast_cold with Lb 0.8 times and the return doubled (1.043).
 The tone, power, kick and coupling benches were not run with the RC, nor the
 stage 2 alone rows, nor any corner but fast_cold and slow_hot for S21, S11
 and the noise figure.
+
+## Fix
+
+The third attempt is in `spice/output_stage.sp` (xbdwl to xbdgr), and the
+lb_sweep bench carries the same RCs on stage 2 alone. The rest of the macro
+is as it was. `signoff sim signoff/invar_dband.toml sp --corner
+slow_hot,fast_cold --samples 0 --at hg=1 --at lb_scale=0.8,1,1.2 --at
+gnd_scale=1,2` on the change reads S21 13.41 dB at slow_hot, S11 -10.01 dB at
+fast_cold (-9.52 dB at 1.2 times Lb), and an in-band mu of 1.073 at
+fast_cold, as the copies above gave. Stage 2 alone at fast_cold, high gain,
+now reads mu-prime 0.842 at its nominal Lb (0.388 before); its mu of -0.369
+near 45 GHz, the emitter bypass's dip, is unchanged. The planted Lb slip of
+stage 2 (50 um lines) still fails the mu row: 0.397 near 137 GHz at
+fast_cold with Lb at 0.8 times. The whole sign-off run of the change is
+named in the README.
