@@ -58,7 +58,7 @@ tree) read:
   lines (66 to 400 ohm) and stage 2's lines cut to 1 to 3 um did not hold
   the resonance; each placed it between 0.95 and 1.0 near 300 to 315 GHz.
 - Retuned with the leaves extracted: Cc 3.9 um (23 fF), the interstage stub
-  83 um, the output stub 155 um, the input stub 84 um and a 6 um DC block
+  83 um, the output stub 155 um, the input stub 84 um and a 5.8 um DC block
   with no series line after it. The interstage stub trades S21 at slow_hot
   against the sigma of S21 at the fast corners: on one front, 0.4 dB of sigma
   at fast_cold went with 13.2 dB at slow_hot and 0.25 dB with 12.9 dB.
