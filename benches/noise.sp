@@ -37,8 +37,11 @@ rload rfout 0 50 noisy=0
 * more Newton steps for the operating point
 * With ngspice's 100, some cases (a longer input stub at fast_cold, one
 * mismatch sample at fast_hot) fell to its transient operating point, which
-* left one of them unbiased, S21 near -49 dB.
-.option itl1=500
+* left one of them unbiased, S21 near -49 dB. With 500, the circuit with
+* stage 2's CB-base bus damped lost its operating point at tt here: dynamic
+* gmin stepping failed and the transient operating point left the supplies at
+* 0 V (0.05 mA); 800 was the least that held it, and 2000 leaves room.
+.option itl1=2000
 
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 

@@ -124,3 +124,27 @@ macro deck keeps a floor of twice one section's 5.5 mA. It writes its
 section decks and its macro deck with the same reference sinks, and each
 section deck checks its one stage against the 5.5 mA floor, which an
 unbiased stage misses by far; its macro floor was not raised.
+
+## The noise bench lost its operating point at tt
+
+The sign-off run of commit e8dff95 on a fresh clone (the first with stage 2's
+CB-base bus damped by an RC to ground) voided `nf_hg` at tt: the noise deck
+stopped with "the supply draws 0.0509927 mA, outside 14 to 24 mA". Newton
+failed within the deck's 500 iterations, dynamic and true gmin stepping and
+source stepping failed after them, and ngspice's transient operating point
+then returned the state at time 0 of the supplies' ramps: VCC at -21 uV,
+RANGE at 3 uV and each IREF pin at -0.88 V. It is not a second state of the
+bias: a scratch copy of the run's deck, with only the node VCC, RANGE and
+IREF voltages printed on the error, showed the supplies themselves at 0 V.
+The window check stopped the run, as it should; without it, the noise figure
+of an unpowered macro would have been judged.
+
+Copies of the same deck with `itl1` at 600 failed the same way; at 800, 1000,
+1500 and 2000 dynamic gmin stepping completed and the deck read 18.10 mA and
+6.137 dB. The noise deck now allows 2000 iterations.
+`signoff sim signoff/invar_dband.toml noise --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot --at hg=0,1 --samples 0` then
+reached its operating point at each corner in both ranges (8.920 dB at
+slow_hot in the high-gain range, as before). The other decks keep 500: on
+the same commit each reached its operating point at every corner of the
+sign-off run.
