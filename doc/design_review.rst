@@ -467,8 +467,13 @@ draw-order decks. No serious fault was found.
        other fixed-seed draws; the sigma figures before and after compare
        different samples.
      - minor
-     - Open: ``make mismatch`` was run on the present circuit only (0.288 dB
-       at fast_cold), not on commit ac71305.
+     - Fixed: the same 200 samples of seed 7 (the ``signoff sim`` command
+       of ``make mismatch``) on a fresh clone of ac71305, leaves extracted,
+       read 0.405 dB at fast_cold (95 % interval 0.369 to 0.449 dB) and
+       0.216 dB at slow_hot (0.197 to 0.240 dB), against 0.288 dB (0.263
+       to 0.320 dB) and 0.212 dB on 69ffdf4: at fast_cold the intervals do
+       not overlap, so the change lowered sigma there and the drop is not
+       a change of draws.
      - Row s21_sigma_margin, in ``signoff/pending``.
    * - 2
      - IREF1 reads 1.197 V at fast_hot in the low-power range, above the
