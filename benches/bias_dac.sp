@@ -47,7 +47,11 @@ rout rfout 0 50
 
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
-.option method=gear reltol=1e-4
+* ngspice's own reltol of 1e-3 lies ten times under the settling row's 1 %.
+* At 1e-4 the run at slow_hot from the high-gain range chattered at steps
+* of 0.1 to 3 ns for the whole 12.5 us and took over 30 minutes, against
+* about a minute at the other corners (doc/notes/bias_dac_bench.md).
+.option method=gear itl1=2000
 
 .control
 set num_threads=1

@@ -63,3 +63,27 @@ the pin's level allows.
 
 Not run: mismatch samples (the DAC's own spread is held only through the
 sigma of S21), the crossing corners, and supplies other than each corner's.
+
+## Run time at slow_hot
+
+The sign-off run of commit 3e92987 on a fresh clone spent 2187 s in its spec
+group, most of it in one case of this bench: slow_hot from the high-gain
+range. There the transient, under `reltol=1e-4`, chattered at steps of 0.1 to
+3 ns from the start and through the whole 12.5 us, rejecting a third of its
+steps (a scratch copy of the run's deck to 1.2 us: 1573 points accepted and
+523 rejected, 188 s), where the other corners took 1 to 6 minutes. No node
+moved: the output read 0 mV peak to peak before and after the edge.
+
+Fix: the bench keeps ngspice's own `reltol` of 1e-3, ten times under the
+1 % of the settling row. On the same copy that gave 152 points and 3 s, and
+the same figures to 1 part in 10^5, except the settling time at 0.0288
+against 0.0279 us. With it the operating point at fast_hot in the
+low-power range failed (dynamic and true gmin stepping and source stepping
+failed, then the transient operating point), so the bench now allows 2000
+Newton iterations, as the noise bench does. `signoff sim
+signoff/invar_dband.toml bias_dac --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot --at hg=0,1 --samples 0 -j 6` on
+the result took 3 min 42 s and met every row; the slowest settling reads
+0.604 us (stage 1) and 0.849 us (stage 2) at slow_hot, against 0.605 and
+0.849 us in the sign-off run, and the currents, ratios, margins and IREF
+levels agree with the table above in every printed digit.
