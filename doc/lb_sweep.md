@@ -42,29 +42,34 @@ fT, so fast_cold sets the bound.
 ![MAG and least mu against Lb](lb_sweep.png)
 
 The figure and the table come from the lb_sweep bench's runs in `signoff run
-signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of commit a3747ea
+signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of commit 3e92987
 (the cases `make lb-sweep` runs: fast_cold and slow_hot, both ranges), with
 seed 1, the nominal Lb lines at 5 um (1.07 pH as reported) and the 155 um
 stub; the figure was drawn from that run by `tools/plot_lb_sweep.tcl`, and
 its title names the run. The leaves were extracted by Magic (capacitance
 only), and the wires between them are lumped lines of their drawn length.
-Stage 2 runs at 2.1 mA a unit (its DAC at units 7).
+Stage 2 runs at 2.1 mA a unit (its DAC at units 7), and each end of its
+CB-base bus has its RC to ground (5 ohm and 50 fF, as in
+`spice/output_stage.sp`).
 
 | Corner | Range | MAG at 5 um | mu and mu-prime at nominal Lb | mu_at_1p2_min | mu and mu-prime at 1.6 times Lb | lb_limit_ph |
 |---|---|---|---|---|---|---|
-| fast_cold | hg = 1 | 17.38 dB | -0.371 (45 GHz) and 0.388 (300 GHz) | -0.372 | -0.372 and -0.058 | 0.002 |
-| fast_cold | hg = 0 | 16.36 dB | 0.969 and 0.561 (300 GHz) | 0.433 | 0.945 and 0.138 | 0.427 |
-| slow_hot | hg = 1 | 8.56 dB | 1.040 and 1.054 | 1.040 | 1.040 and 1.054 | none to 3.2 |
-| slow_hot | hg = 0 | 7.47 dB | 1.041 and 1.057 | 1.041 | 1.041 and 1.057 | none to 3.2 |
+| fast_cold | hg = 1 | 17.45 dB | -0.369 (45 GHz) and 0.842 (204 GHz) | -0.369 | -0.370 and 0.752 | 0.002 |
+| fast_cold | hg = 0 | 16.43 dB | 0.975 and 0.872 (202 GHz) | 0.838 | 0.950 and 0.773 | 0.427 |
+| slow_hot | hg = 1 | 8.60 dB | 1.040 and 1.055 | 1.040 | 1.040 and 1.055 | none to 3.2 |
+| slow_hot | hg = 0 | 7.51 dB | 1.041 and 1.057 | 1.041 | 1.041 and 1.057 | none to 3.2 |
 
 Stage 2 alone does not meet the margin that the design review asks for
 (*invar-dband design review*, Review of the first cut, finding 20): each stage
 alone stable to at least 1.5 times Lb at fast_cold and slow_hot. At fast_cold,
-high gain, it is not stable at any swept Lb: mu reads -0.371 near 45 GHz at
+high gain, it is not stable at any swept Lb: mu reads -0.369 near 45 GHz at
 the nominal lines, the emitter bypass's dip of finding 20, which deepened from
 0.631 when the stage's current rose from 1.5 to 2.1 mA a unit, and mu-prime
-0.388 at 300 GHz, where |S22| of the stage alone rises above 1. In the
-low-power range it holds only below 0.4 times Lb. At slow_hot the stage is
+0.842 near 204 GHz. Before the CB-base bus was damped (commit a3747ea),
+mu-prime read 0.388 at 300 GHz, where |S22| of the stage alone rose above 1;
+the RC raised it to 0.842 and moved its least to 204 GHz, and left the
+45 GHz dip as it was (note *Excess phase: negative output resistance near
+290 GHz*). In the low-power range it holds only below 0.4 times Lb. At slow_hot the stage is
 stable up to three times Lb in both ranges, with its least mu, 1.040 near
 21 GHz, below 1.1 at every Lb. The macro with its matching networks and stage
 1's damped Lb lines is stable: its mu rows, swept to 300 GHz in CI
@@ -96,7 +101,9 @@ fast_cold,slow_hot --at hg=0,1 -j 2`) on 2026-12-23 at commit 13ec5ba, with
 seed 1, the drawn leaves extracted by Magic (capacitance only) and the wires
 between them lumped at their drawn length. The lb_sweep_input runs in `signoff
 run signoff/invar_dband.toml` on a fresh clone of commit a3747ea gave the same
-figures to the printed digit, and the figure is drawn from that run.
+figures to the printed digit, and so did the runs of the fresh clone of
+commit 3e92987 (stage 1 was not changed between them); the figure is drawn
+from the 3e92987 run.
 
 | Corner | Range | MAG at 24 um | mu and mu-prime at nominal Lb | mu_at_1p2_min | mu and mu-prime at 1.6 times Lb | lb_limit_ph |
 |---|---|---|---|---|---|---|
