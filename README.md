@@ -24,7 +24,7 @@ range for imaging or the low-power range for standby scanning.
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
 `signoff run signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of
-commit a3747ea, at the five corners of the specification. In every figure the
+commit 3e92987, at the five corners of the specification. In every figure the
 drawn leaves are their extracted netlists, capacitance only, and every wire
 between them is a lumped line of its drawn length; the matching networks, the
 load stubs, the bias DACs and each stage's decoupling are schematic, so
@@ -33,59 +33,65 @@ rows not met stand in `signoff/pending` with their best figures and attempts.
 Both planted circuit faults were caught in that run, and the core
 configuration and the crossing configuration signed off (SIGNOFF PASS) on the
 same clone; the crossing configuration's noise figure at ss transistors with
-bcs passives reads 8.997 dB, 0.003 dB inside its limit.
+bcs passives reads 8.997 dB, 0.003 dB inside its limit. The two rows of the
+model on its committed figures table were judged in that run against the
+table of an earlier circuit (commit a440129); the table was then regenerated
+from this run (`make model-figures`), and `signoff sim
+signoff/invar_dband.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+--at hg=0,1 --samples 0` on it reads 0.0596 dB of S21 and 0.0038 dB of
+noise figure at worst, the same as the model's rows against the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.796 | dB | tt hg=1 | 22.796 | 22.796 | met on the schematic |
-| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.374 | dB | slow_hot hg=1 | 13.374 | 30.972 | met on the schematic |
-| S21 at 140 GHz, high-gain range | at least 13 | 13.408 | dB | slow_hot hg=1 | 13.408 | 30.989 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9175 | dB | slow_hot hg=1 | 4.3519 | 8.9175 | met on the schematic |
-| S11 at 140 GHz, high-gain range | at most -8 | -10.045 | dB | fast_cold hg=1 | -13.448 | -10.045 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.829 | dB | tt hg=1 | 22.829 | 22.829 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.375 | dB | slow_hot hg=1 | 13.375 | 31.007 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 13.41 | dB | slow_hot hg=1 | 13.41 | 31.025 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9204 | dB | slow_hot hg=1 | 4.352 | 8.9204 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -10.011 | dB | fast_cold hg=1 | -13.463 | -10.011 | met on the schematic |
 | Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
 | Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | tt hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
-| S21 at 140 GHz, low-power range | at least 9 | 10.787 | dB | slow_hot hg=0 | 10.787 | 28.093 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.39389 | dB | fast_cold hg=1, sigma of 40 samples | 0.20826 | 0.39389 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 10.791 | dB | slow_hot hg=0 | 10.791 | 28.129 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.39569 | dB | fast_cold hg=1, sigma of 40 samples | 0.21141 | 0.39569 | met on the schematic |
 | DC power, high-gain range, typical corner, from transient | at most 42 | 36.2 | mW | tt hg=1 | 36.2 | 36.2 | met on the schematic |
 | Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.73551 | % | slow_hot hg=1 | 0 | 0.73551 | met on the schematic |
-| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.069952 | dB | tt hg=0 | 0.004488 | 0.069952 | met on the schematic |
-| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1368 | dB | tt hg=1 | 6.1368 | 6.1368 | met on the schematic (stretch) |
-| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -22.836 | dBm | tt hg=1 | -22.836 | -22.836 | missed on the schematic (stretch) |
-| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.2838 | % | slow_cold hg=0 | 3.9952 | 7.2838 | met on the schematic |
-| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.00104 | % | fast_cold hg=0 lb_scale=1.2 | 0.001024 | 0.00104 | met on the schematic |
-| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0429 |  | fast_cold gnd_scale=2 hg=1 lb_scale=0.8 | 1.0429 | 1.1701 | missed on the schematic |
-| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.2068 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.2068 | 2.5951 | met on the schematic |
-| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.1711 | dB | fast_cold hg=1 | 6.6494 | 8.1711 | missed on the schematic (stretch) |
+| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.05964 | dB | fast_cold hg=0 | 0.003383 | 0.05964 | met on the schematic |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1372 | dB | tt hg=1 | 6.1372 | 6.1372 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -22.98 | dBm | tt hg=1 | -22.98 | -22.98 | missed on the schematic (stretch) |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.423 | % | slow_cold hg=0 | 4.1442 | 7.423 | met on the schematic |
+| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001057 | % | fast_cold hg=0 lb_scale=1.2 | 0.001043 | 0.001057 | met on the schematic |
+| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0731 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0731 | 1.1701 | missed on the schematic |
+| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.207 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.207 | 2.5957 | met on the schematic |
+| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.2048 | dB | fast_cold hg=1 | 6.6929 | 8.2048 | missed on the schematic (stretch) |
 | Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
 | Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | tt gnd_scale=2 hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
-| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.003596 | dB | slow_hot hg=1 | 0.000482 | 0.003596 | met on the schematic |
-| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.069952 | dB | tt hg=0 | 0.004488 | 0.069952 | met on the schematic |
-| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.003596 | dB | slow_hot hg=1 | 0.000482 | 0.003596 | met on the schematic |
-| Stage 2 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.37128 |  | fast_cold hg=1 | -0.37128 | 1.0408 | missed on the schematic |
-| Stage 2 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.38786 |  | fast_cold hg=1 | 0.38786 | 1.0569 | missed on the schematic |
-| Stage 2 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.37155 |  | fast_cold hg=1 | -0.37155 | 1.0408 | missed on the schematic |
-| Stage 2 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.37244 |  | fast_cold hg=1 | -0.37244 | 1.0408 | missed on the schematic |
-| Stage 2 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.058335 |  | fast_cold hg=1 | -0.058335 | 1.0569 | missed on the schematic |
+| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.003761 | dB | slow_hot hg=1 | 0.000699 | 0.003761 | met on the schematic |
+| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.10281 | dB | tt hg=0 | 0.002066 | 0.10281 | met on the schematic |
+| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.006498 | dB | slow_hot hg=1 | 0.001131 | 0.006498 | met on the schematic |
+| Stage 2 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.36861 |  | fast_cold hg=1 | -0.36861 | 1.0409 | missed on the schematic |
+| Stage 2 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.84248 |  | fast_cold hg=1 | 0.84248 | 1.0571 | missed on the schematic |
+| Stage 2 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.36892 |  | fast_cold hg=1 | -0.36892 | 1.0409 | missed on the schematic |
+| Stage 2 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.36956 |  | fast_cold hg=1 | -0.36956 | 1.0409 | missed on the schematic |
+| Stage 2 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.75158 |  | fast_cold hg=1 | 0.75158 | 1.0571 | missed on the schematic |
 | Stage 1 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.76937 |  | fast_cold hg=1 | 0.76937 | 1.0316 | missed on the schematic |
 | Stage 1 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.13204 |  | fast_cold hg=1 | 0.13204 | 1.0617 | missed on the schematic |
 | Stage 1 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.18039 |  | fast_cold hg=1 | 0.18039 | 1.0316 | missed on the schematic |
 | Stage 1 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.66581 |  | fast_cold hg=1 | 0.66581 | 1.0315 | missed on the schematic |
 | Stage 1 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.22994 |  | fast_cold hg=1 | 0.22994 | 1.0616 | missed on the schematic |
-| S21 at 140 GHz, high-gain range, 1 dB over the specification's limit | at least 14 | 13.408 | dB | slow_hot hg=1 | 13.408 | 30.989 | missed on the schematic |
-| S21 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at least 13 | 13.308 | dB | slow_hot gnd_scale=1 hg=1 lb_scale=0.8 | 13.308 | 31.34 | met on the schematic |
-| S11 at 140 GHz, high-gain range, 2 dB under the specification's limit | at most -10 | -10.045 | dB | fast_cold hg=1 | -13.448 | -10.045 | met on the schematic |
-| S11 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at most -8 | -9.5639 | dB | fast_cold gnd_scale=1 hg=1 lb_scale=1.2 | -13.63 | -9.5639 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, 0.5 dB under the specification's limit | at most 8.5 | 8.9175 | dB | slow_hot hg=1 | 4.3519 | 8.9175 | missed on the schematic |
-| S21 at 140 GHz, low-power range, 1.5 dB over the specification's limit | at least 10.5 | 10.787 | dB | slow_hot hg=0 | 10.787 | 28.093 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, 0.1 dB under the specification's limit | at most 0.3 | 0.39389 | dB | fast_cold hg=1, sigma of 40 samples | 0.20826 | 0.39389 | missed on the schematic |
-| Change of S21 at 140 GHz from 1.9 to 2.1 V, high-gain range, at each corner's process and temperature | at most 0.2 | 0.66602 | dB | slow_hot hg=1 | 0.16215 | 0.66602 | missed on the schematic |
+| S21 at 140 GHz, high-gain range, 1 dB over the specification's limit | at least 14 | 13.41 | dB | slow_hot hg=1 | 13.41 | 31.025 | missed on the schematic |
+| S21 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at least 13 | 13.309 | dB | slow_hot gnd_scale=1 hg=1 lb_scale=0.8 | 13.309 | 31.392 | met on the schematic |
+| S11 at 140 GHz, high-gain range, 2 dB under the specification's limit | at most -10 | -10.011 | dB | fast_cold hg=1 | -13.463 | -10.011 | met on the schematic |
+| S11 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at most -8 | -9.5184 | dB | fast_cold gnd_scale=1 hg=1 lb_scale=1.2 | -13.642 | -9.5184 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, 0.5 dB under the specification's limit | at most 8.5 | 8.9204 | dB | slow_hot hg=1 | 4.352 | 8.9204 | missed on the schematic |
+| S21 at 140 GHz, low-power range, 1.5 dB over the specification's limit | at least 10.5 | 10.791 | dB | slow_hot hg=0 | 10.791 | 28.129 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, 0.1 dB under the specification's limit | at most 0.3 | 0.39569 | dB | fast_cold hg=1, sigma of 40 samples | 0.21141 | 0.39569 | missed on the schematic |
+| Change of S21 at 140 GHz from 1.9 to 2.1 V, high-gain range, at each corner's process and temperature | at most 0.2 | 0.66842 | dB | slow_hot hg=1 | 0.1618 | 0.66842 | missed on the schematic |
 | Stage 1 DAC (5 units), output current in the high-gain range, 1.5 mA within 5 % | at least 1.425, at most 1.575 | 1.5061 | mA | fast_hot hg=0 | 1.5005 | 1.5061 | met on the schematic |
 | Stage 2 DAC (7 units), output current in the high-gain range, 2.1 mA within 5 % | at least 1.995, at most 2.205 | 2.108 | mA | fast_hot hg=0 | 2.0996 | 2.108 | met on the schematic |
 | Stage 1 DAC, low-power over high-gain output current, half within 5 points | at least 45, at most 55 | 50.036 | % | slow_hot hg=0 | 50.017 | 50.036 | met on the schematic |
 | Stage 2 DAC, low-power over high-gain output current, half within 5 points | at least 45, at most 55 | 50.055 | % | slow_hot hg=0 | 50.022 | 50.055 | met on the schematic |
 | Stage 1 DAC, output PMOS source-drain voltage over its vdsat, high-gain range | at least 0.2 | 0.62078 | V | slow_hot hg=0 | 0.62078 | 0.91439 | met on the schematic |
 | Stage 2 DAC, output PMOS source-drain voltage over its vdsat, high-gain range | at least 0.2 | 0.53194 | V | slow_hot hg=0 | 0.53194 | 0.86408 | met on the schematic |
-| Stage 1 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.60451 | us | slow_hot hg=0 | 0.011415 | 0.60451 | met on the schematic |
+| Stage 1 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.60452 | us | slow_hot hg=0 | 0.011414 | 0.60452 | met on the schematic |
 | Stage 2 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.84936 | us | slow_hot hg=0 | 0.017194 | 0.84936 | met on the schematic |
 | Least IREF pin voltage, both pins, both ranges | at least 0.8 | 0.82249 | V | slow_cold hg=0 | 0.82249 | 1.1922 | met on the schematic |
 | Greatest IREF pin voltage, both pins, both ranges | at most 1.2 | 1.1967 | V | fast_hot hg=0 | 0.82688 | 1.1967 | met on the schematic |
@@ -109,13 +115,14 @@ against stage 1's 1.5 mA (`bias_dac` with `units` 7 and 5). The margin targets
 1.9 to 2.1 V, each stage stable alone) are project rows; those still unmet are
 in `signoff/pending` with the attempts, and `doc/notes/margin_front.md` gives
 the fronts that bound them. Neither stage is stable alone at fast_cold
-(stage 1: mu 0.769, mu-prime 0.132; stage 2: mu -0.371), while the macro is.
+(stage 1: mu 0.769, mu-prime 0.132; stage 2: mu -0.369, mu-prime 0.842),
+while the macro is.
 
-`make mismatch` on a fresh clone of commit 69ffdf4 (the same circuit; 200
-samples of seed 7, drawn leaves extracted) reads a sigma of S21 of 0.288 dB
-at fast_cold (95 % interval 0.263 to 0.320 dB) and 0.212 dB at slow_hot
-(0.193 to 0.235 dB), against the 0.394 and 0.240 dB of the s21_sigma row's
-40 samples.
+`make mismatch` on the same fresh clone of commit 3e92987 (200 samples of
+seed 7, drawn leaves extracted) reads a sigma of S21 of 0.289 dB at
+fast_cold (95 % interval 0.263 to 0.320 dB) and 0.215 dB at slow_hot (0.195
+to 0.238 dB), against the 0.396 and 0.245 dB of the s21_sigma row's 40
+samples.
 
 `doc/crossings.md` gives copies of the sign-off run's decks with the npn13G2
 junction capacitances 2 % up and down and with the kit's excess phase on, at

@@ -14,8 +14,9 @@ e15c9c4 before the placement was drawn, are in this file's history.
 These runs check that the figures hold against a small error of the
 npn13G2 model and with the kit's excess phase on, at the five sign-off
 corners. They are copies of the sp and noise decks that `signoff run
-signoff/invar_dband.toml` wrote on a fresh clone of commit 69ffdf4 (the
-circuit of the present commit; drawn leaves extracted, capacitance only,
+signoff/invar_dband.toml` wrote on a fresh clone of commit 3e92987 (the
+circuit of the present commit, with stage 2's CB-base bus damped; drawn
+leaves extracted, capacitance only,
 wires lumped at their drawn length, gnd_scale 1, no mismatch sample), each
 edited in one way and run by ngspice alone on 2026-12-23, not through
 signoff and not in CI:
@@ -36,40 +37,45 @@ low-power range 9 dB, noise figure 9 dB, mu and mu-prime 1).
 
 | Corner | Case | S21 hg (dB), Lb 0.8, 1.0, 1.2 | S11 hg (dB), Lb 0.8, 1.0, 1.2 | S21 lp (dB) | NF (dB) | least mu, mu-prime | least in-band mu |
 |---|---|---|---|---|---|---|---|
-| tt | as signed off | 22.62, 22.83, 23.02 | -13.55, -13.24, -12.89 | 20.08 | 6.137 | 1.004, 1.004 | 1.096 |
-| tt | capacitances 2 % up | 22.26, 22.46, 22.66 | -13.57, -13.26, -12.92 | 19.70 | 6.177 | 1.004, 1.004 | 1.093 |
-| tt | capacitances 2 % down | 22.97, 23.18, 23.39 | -13.53, -13.22, -12.87 | 20.44 | 6.098 | 1.004, 1.004 | 1.094 |
-| tt | excess phase on | 24.51, 24.72, 24.91 | -12.82, -12.48, -12.12 | 22.15 | 5.994 | 1.004, 1.004 | 1.088 |
-| slow_cold | as signed off | 18.46, 18.61, 18.74 | -13.11, -12.86, -12.58 | 16.44 | 6.511 | 1.004, 1.004 | 1.097 |
-| slow_cold | capacitances 2 % up | 18.03, 18.16, 18.29 | -13.08, -12.83, -12.55 | 15.98 | 6.570 | 1.004, 1.004 | 1.099 |
-| slow_cold | capacitances 2 % down | 18.90, 19.05, 19.19 | -13.14, -12.89, -12.60 | 16.89 | 6.454 | 1.004, 1.004 | 1.100 |
-| slow_cold | excess phase on | 20.46, 20.61, 20.74 | -12.42, -12.15, -11.86 | 18.62 | 6.305 | 1.004, 1.004 | 1.093 |
-| slow_hot | as signed off | 13.31, 13.41, 13.49 | -13.63, -13.45, -13.24 | 10.79 | 8.917 | 1.004, 1.004 | 1.127 |
-| slow_hot | capacitances 2 % up | **12.83**, **12.92**, 13.00 | -13.57, -13.39, -13.19 | 10.28 | **9.019** | 1.004, 1.004 | 1.131 |
-| slow_hot | capacitances 2 % down | 13.79, 13.89, 13.99 | -13.69, -13.51, -13.30 | 11.29 | 8.819 | 1.004, 1.004 | 1.124 |
-| slow_hot | excess phase on | 15.60, 15.71, 15.80 | -13.05, -12.85, -12.63 | 13.29 | 8.567 | 1.004, 1.004 | 1.113 |
-| fast_cold | as signed off | 30.65, 30.99, 31.34 | -10.47, -10.04, -9.56 | 28.09 | 4.352 | 1.004, 1.004 | 1.071 |
-| fast_cold | capacitances 2 % up | 30.55, 30.89, 31.24 | -10.58, -10.15, -9.66 | 28.02 | 4.367 | 1.004, 1.004 | 1.075 |
-| fast_cold | capacitances 2 % down | 30.74, 31.07, 31.42 | -10.36, -9.95, -9.47 | 28.14 | 4.337 | 1.004, 1.004 | 1.044 |
-| fast_cold | excess phase on | 32.17, 32.52, 32.90 | -9.62, -9.17, -8.66 | 29.76 | 4.295 | **0.856**, **-1.099** | 0.856 |
-| fast_hot | as signed off | 27.01, 27.30, 27.60 | -12.67, -12.27, -11.82 | 23.82 | 5.925 | 1.004, 1.004 | 1.092 |
-| fast_hot | capacitances 2 % up | 26.81, 27.11, 27.41 | -12.78, -12.38, -11.93 | 23.65 | 5.951 | 1.004, 1.004 | 1.093 |
-| fast_hot | capacitances 2 % down | 27.18, 27.48, 27.78 | -12.56, -12.16, -11.72 | 23.96 | 5.899 | 1.004, 1.004 | 1.091 |
-| fast_hot | excess phase on | 28.74, 29.06, 29.37 | -11.99, -11.56, -11.08 | 25.78 | 5.830 | 1.004, 1.004 | 1.043 |
+| tt | as signed off | 22.64, 22.86, 23.07 | -13.55, -13.24, -12.89 | 20.11 | 6.137 | 1.004, 1.004 | 1.096 |
+| tt | capacitances 2 % up | 22.29, 22.49, 22.70 | -13.57, -13.26, -12.92 | 19.73 | 6.178 | 1.004, 1.004 | 1.093 |
+| tt | capacitances 2 % down | 22.99, 23.21, 23.43 | -13.53, -13.22, -12.86 | 20.47 | 6.098 | 1.004, 1.004 | 1.094 |
+| tt | excess phase on | 24.53, 24.75, 24.96 | -12.82, -12.49, -12.13 | 22.18 | 5.994 | 1.004, 1.004 | 1.088 |
+| slow_cold | as signed off | 18.48, 18.63, 18.76 | -13.13, -12.88, -12.61 | 16.46 | 6.513 | 1.004, 1.004 | 1.097 |
+| slow_cold | capacitances 2 % up | 18.04, 18.18, 18.31 | -13.10, -12.85, -12.58 | 16.00 | 6.572 | 1.004, 1.004 | 1.099 |
+| slow_cold | capacitances 2 % down | 18.91, 19.07, 19.21 | -13.16, -12.91, -12.63 | 16.91 | 6.456 | 1.004, 1.004 | 1.100 |
+| slow_cold | excess phase on | 20.47, 20.62, 20.76 | -12.44, -12.18, -11.90 | 18.64 | 6.306 | 1.004, 1.004 | 1.093 |
+| slow_hot | as signed off | 13.31, 13.41, 13.49 | -13.64, -13.46, -13.26 | 10.79 | 8.920 | 1.004, 1.004 | 1.128 |
+| slow_hot | capacitances 2 % up | **12.83**, **12.92**, **13.00** | -13.58, -13.40, -13.21 | 10.28 | **9.022** | 1.004, 1.004 | 1.131 |
+| slow_hot | capacitances 2 % down | 13.79, 13.90, 13.99 | -13.70, -13.52, -13.32 | 11.30 | 8.822 | 1.004, 1.004 | 1.124 |
+| slow_hot | excess phase on | 15.60, 15.71, 15.80 | -13.07, -12.87, -12.66 | 13.29 | 8.570 | 1.004, 1.004 | 1.113 |
+| fast_cold | as signed off | 30.68, 31.02, 31.39 | -10.44, -10.01, -9.52 | 28.13 | 4.352 | 1.004, 1.004 | 1.074 |
+| fast_cold | capacitances 2 % up | 30.57, 30.92, 31.29 | -10.55, -10.12, -9.62 | 28.06 | 4.368 | 1.004, 1.004 | 1.075 |
+| fast_cold | capacitances 2 % down | 30.76, 31.11, 31.47 | -10.33, -9.91, -9.43 | 28.18 | 4.337 | 1.004, 1.004 | 1.074 |
+| fast_cold | excess phase on | 32.19, 32.56, 32.95 | -9.60, -9.14, -8.62 | 29.79 | 4.295 | 1.004, 1.004 | 1.072 |
+| fast_hot | as signed off | 27.03, 27.34, 27.66 | -12.65, -12.25, -11.79 | 23.85 | 5.925 | 1.004, 1.004 | 1.092 |
+| fast_hot | capacitances 2 % up | 26.84, 27.14, 27.46 | -12.76, -12.36, -11.90 | 23.68 | 5.951 | 1.004, 1.004 | 1.093 |
+| fast_hot | capacitances 2 % down | 27.20, 27.51, 27.83 | -12.54, -12.14, -11.68 | 24.00 | 5.899 | 1.004, 1.004 | 1.091 |
+| fast_hot | excess phase on | 28.76, 29.09, 29.42 | -11.98, -11.54, -11.05 | 25.82 | 5.830 | 1.004, 1.004 | 1.088 |
 
 With the capacitances 2 % up, S21 at slow_hot falls 0.49 dB, under the
-specification's 13 dB at nominal Lb and at 0.8 times, and the noise figure
-there rises 0.10 dB, over its 9 dB. With them 2 % down both move the other
-way by about as much. S11 holds -8 dB in every case, at worst -8.66 dB with
-the excess phase on at fast_cold and Lb at 1.2 times.
+specification's 13 dB at every swept Lb (12.999 dB at 1.2 times), and the
+noise figure there rises 0.10 dB, over its 9 dB. With them 2 % down both move
+the other way by about as much. S11 holds -8 dB in every case, at worst
+-8.62 dB with the excess phase on at fast_cold and Lb at 1.2 times.
 
-With the excess phase on at fast_cold, the macro's output shows negative
-resistance near 290 GHz: in the high-gain range mu reads 0.909 and mu-prime
+With the excess phase on, mu and mu-prime hold 1.004 at all five corners.
+On the circuit before stage 2's CB-base bus was damped (the same copies of
+the decks of commit 69ffdf4), the macro's output showed negative resistance
+near 290 GHz at fast_cold: in the high-gain range mu read 0.909 and mu-prime
 -0.764 at 289 GHz at nominal Lb (0.856 and -1.099 at 0.8 times, 0.951 and
--0.323 at 1.2 times), and in the low-power range 0.991 and 0.703. A negative
-mu-prime means |S22| above 1 there. At the other four corners mu and
-mu-prime hold 1.004 with it on. These misses stand in `signoff/pending`
-(s21_margin, nf_margin, crossing_nqs_fast_cold).
+-0.323 at 1.2 times), and in the low-power range 0.991 and 0.703. The RC
+from each end of the bus to ground (note *Excess phase: negative output
+resistance near 290 GHz*) removed it, and lifted the in-band mu with the
+excess phase on at fast_hot from 1.043 to 1.088. The in-band mu stays under
+the project's 1.1 at four corners with the excess phase on, as it does
+without it (the open mu_inband item). The capacitance misses stand in
+`signoff/pending` (s21_margin, nf_margin).
 
 ## What was run
 
@@ -142,20 +148,23 @@ the runs on this page still stand for them. The rows that miss there are
 listed in `signoff/pending` under `invar_dband_crossings:spec:`.
 
 `signoff run signoff/invar_dband_crossings.toml` on a fresh clone of commit
-a3747ea (2026-12-23, drawn leaves extracted, the present circuit) signed off
+3e92987 (2026-12-23, drawn leaves extracted, the present circuit) signed off
 (SIGNOFF PASS). Its figures, with the least in-band mu read from the same
 runs' `tools/sparam.tcl` output (no row of this configuration judges it):
 
 | Crossing | S21 hg (dB) | S21 lp (dB) | S11 hg (dB), Lb 0.8, 1.0, 1.2 | NF (dB) | least mu, mu-prime | least in-band mu, high gain | least in-band mu, low power |
 |---|---|---|---|---|---|---|---|
-| ss_bcs | 14.74 | 11.84 | -18.60, -18.27, -17.90 | 8.997 | 1.004, 1.004 | 1.188 | 1.264 |
-| ff_wcs | 29.70 | 27.39 | -10.84, -10.59, -10.29 | 4.105 | 1.004, 1.004 | 1.009 | 1.074 |
-| ff_hot_low | 27.05 | 23.56 | -12.71, -12.31, -11.87 | 5.939 | 1.004, 1.004 | 1.092 | 1.105 |
-| ss_cold_high | 19.10 | 16.82 | -13.24, -12.98, -12.69 | 6.461 | 1.004, 1.004 | 1.097 | 1.119 |
+| ss_bcs | 14.75 | 11.85 | -18.60, -18.27, -17.90 | 8.997 | 1.004, 1.004 | 1.188 | 1.264 |
+| ff_wcs | 29.77 | 27.47 | -10.82, -10.56, -10.25 | 4.106 | 1.004, 1.004 | 1.065 | 1.074 |
+| ff_hot_low | 27.09 | 23.59 | -12.69, -12.29, -11.83 | 5.939 | 1.004, 1.004 | 1.092 | 1.107 |
+| ss_cold_high | 19.12 | 16.84 | -13.26, -13.01, -12.72 | 6.462 | 1.004, 1.004 | 1.097 | 1.120 |
 
 The noise figure at ss_bcs is inside its 9 dB by 0.003 dB only. At ff_wcs the
-in-band mu falls to 1.009 near 297 GHz with Lb at 0.8 times: the output
-resonance near 290 GHz that the excess phase pushes below 1 at fast_cold.
+in-band mu reads 1.065 near 99 GHz, on the lower skirt, where the open
+mu_inband item falls at the sign-off corners. On commit a3747ea, before stage
+2's CB-base bus was damped, it fell to 1.009 near 297 GHz with Lb at 0.8
+times: the output resonance near 290 GHz that the excess phase pushed below 1
+at fast_cold.
 
 ## Results
 
