@@ -126,12 +126,13 @@ samples.
 
 `doc/crossings.md` gives copies of the sign-off run's decks with the npn13G2
 junction capacitances 2 % up and down and with the kit's excess phase on, at
-the five corners. With the capacitances 2 % up, S21 at slow_hot reads
-12.92 dB (12.83 dB at 0.8 times Lb) and the noise figure 9.02 dB, both past
-the specification's limits; with the excess phase on at fast_cold, the
-output shows negative resistance near 290 GHz (mu 0.909, mu-prime -0.764).
-Both stand in `signoff/pending` (s21_margin, nf_margin,
-crossing_nqs_fast_cold).
+the five corners, on the fresh clone of commit 3e92987. With the
+capacitances 2 % up, S21 at slow_hot reads 12.92 dB (12.83 dB at 0.8 times
+Lb) and the noise figure 9.02 dB, both past the specification's limits; they
+stand in `signoff/pending` (s21_margin, nf_margin). With the excess phase on,
+mu and mu-prime hold 1.004 at every corner: the RC that now damps stage 2's
+CB-base bus removed the negative output resistance near 290 GHz that it
+showed at fast_cold before (mu 0.909, mu-prime -0.764).
 
 ## Pins
 
