@@ -367,9 +367,10 @@ Review of the drawn core
 ------------------------
 
 Findings 24 to 31 of *invar-dband design review*, section "Review of the
-drawn core". Figures are from ``signoff run`` of commit a3747ea on a fresh
-clone (drawn leaves extracted; the circuit is that of commit 69ffdf4) unless
-a row says otherwise.
+drawn core". Figures are from ``signoff run`` of commit 3e92987 on a fresh
+clone (drawn leaves extracted; the circuit of commit e8dff95, with stage 2's
+CB-base bus damped by an RC from each end to ground) unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +387,7 @@ a row says otherwise.
      - serious
      - Partly fixed: divider at 0.98, stage 2 at 2.1 mA a unit, stage 1's Lb
        lines 24 um. S21 13.41 dB (12.92 with 2 % more capacitance), S11 at
-       fast_cold -10.05 dB and -9.56 dB at 1.2 times Lb. Recentring moved
+       fast_cold -10.01 dB and -9.52 dB at 1.2 times Lb. Recentring moved
        the fast corners' sigma over 0.4 dB (note ``margin_front``).
      - Rows s21_margin (open), s21_lb, s11_margin, s11_lb; the capacitance
        runs (2 % up and down, five corners) in ``doc/crossings.md``, section
@@ -394,19 +395,19 @@ a row says otherwise.
    * - 25
      - Noise figure 0.03 dB from its limit; 9.033 dB at a crossing.
      - serious
-     - Partly fixed: 8.918 dB at slow_hot, 8.997 dB at ss with bcs passives,
-       9.019 dB at slow_hot with the capacitances 2 % up. No lever off the
-       front found (note ``margin_front``).
+     - Partly fixed: 8.920 dB at slow_hot, 8.997 dB at ss with bcs passives,
+       9.022 dB at slow_hot with the capacitances 2 % up. No lever off the
+       front found (notes ``margin_front``, ``stage1_emitter_inductance``).
      - Row nf_margin (open); crossing configuration's nf_hg, judged in CI;
        ``doc/crossings.md``.
    * - 26
      - The mismatch row is a tuned point estimate.
      - serious
      - ``make mismatch`` writes 200 samples of another draw with the 95 %
-       interval. On the present circuit (fresh clone of 69ffdf4) it reads
-       0.288 dB at fast_cold (0.263 to 0.320 dB) and 0.212 dB at slow_hot
-       (0.193 to 0.235 dB), against 0.394 and 0.240 dB on the lock's 40
-       seeds; recorded in the datasheet, not used to tune.
+       interval. On the present circuit (the same fresh clone of 3e92987)
+       it reads 0.289 dB at fast_cold (0.263 to 0.320 dB) and 0.215 dB at
+       slow_hot (0.195 to 0.238 dB), against 0.396 and 0.245 dB on the
+       lock's 40 seeds; recorded in the datasheet, not used to tune.
      - Rows s21_sigma, s21_sigma_margin (open); ``tests/sigma_interval.test``.
    * - 27
      - S21 follows VCC.
@@ -428,14 +429,19 @@ a row says otherwise.
      - Fixed: every deck checks the supply current and each CE's VCE
        against a stated window (note ``bench_bias_window``). After stage 2's
        current rose, the macro benches' floor went to 14 and 7 mA, so a macro
-       with stage 1 unbiased (10.4 to 10.8 mA) still stops.
+       with stage 1 unbiased (10.4 to 10.8 mA) still stops. The check
+       caught the noise deck's lost operating point at tt on commit
+       e8dff95 (supplies left at 0 V by the transient operating point);
+       the noise and DAC decks now allow 2000 Newton iterations.
      - ``tests/model_bench.test``, ``tests/noise.test``; IREF1-open copies
        of the power bench at the five corners (note).
    * - 30
      - Stage 2 alone unstable at fast_cold.
      - minor
-     - Open, with three attempts (note ``margin_front``). Stage 1 alone is
-       now benched too (lb_sweep_input) and is unstable at fast_cold as
+     - Open, with three attempts (note ``margin_front``): mu -0.369 near
+       45 GHz; mu-prime 0.842 near 204 GHz, up from 0.388 at 300 GHz once
+       the CB-base bus was damped (note
+       ``excess_phase_output_resonance``). Stage 1 alone is now benched too (lb_sweep_input) and is unstable at fast_cold as
        well (mu 0.769, mu-prime 0.132), with three attempts (note
        ``stage1_alone_stability``).
      - Rows stage2_alone_* and stage1_alone_*, in ``signoff/pending``.

@@ -10,7 +10,7 @@ biased by its own emitter-degenerated npn13G2 mirror, fed by an sg13_hv current
 DAC, and the RANGE pin selects the high-gain range for imaging or the
 low-power range for standby scanning. Input and output are matched to 50 ohm.
 
-Every figure in this datasheet is from the sign-off run of commit a3747ea
+Every figure in this datasheet is from the sign-off run of commit 3e92987
 on a fresh clone (`signoff run signoff/invar_dband.toml`, 2026-12-23),
 unless a figure names another run. In that run the drawn leaves of the core (each stage's HBT row,
 emitter networks, base capacitors, mirror and Lb damping, and the coupling
@@ -107,7 +107,7 @@ signals.
 RANGE switches half of each DAC's output units. In the high-gain range stage
 1's DAC gives 1.5 mA to its mirror and stage 2's 2.1 mA, and in the
 low-power range half of that (the bias_dac bench reads 1.500 to 1.506 mA and
-2.100 to 2.108 mA over the five corners, and a ratio of 50.02 to 50.06 %).
+2.100 to 2.108 mA over the five corners, and a ratio of 50.02 to 50.05 %).
 After RANGE changes, each DAC's output settles within 1 % in 0.85 us or less;
 entering the high-gain range is the slower direction, as the switched units'
 gates share their charge with the bias line.
@@ -127,16 +127,16 @@ bench's transient.
 
 | Corner | RANGE | S21 (dB) | NF (dB) | S11 (dB) | S22 (dB) | in-band mu | in-band mu-prime | Power (mW) | Model S21 error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 (high gain) | 22.83 | 6.14 | -13.24 | -11.87 | 1.096 | 1.504 | 36.2 | 0.056 |
-| tt | 0 (low power) | 20.08 | 6.28 | -15.45 | -11.31 | 1.116 | 1.651 | 18.5 | 0.070 |
-| slow_cold | 1 (high gain) | 18.61 | 6.51 | -12.86 | -11.61 | 1.102 | 1.695 | 34.0 | 0.006 |
-| slow_cold | 0 (low power) | 16.44 | 6.55 | -14.91 | -11.43 | 1.121 | 1.874 | 17.3 | 0.008 |
-| slow_hot | 1 (high gain) | 13.41 | 8.92 | -13.45 | -11.17 | 1.128 | 2.171 | 33.8 | 0.025 |
-| slow_hot | 0 (low power) | 10.79 | 9.21 | -16.61 | -11.32 | 1.170 | 2.540 | 17.3 | 0.006 |
-| fast_cold | 1 (high gain) | 30.99 | 4.35 | -10.04 | -8.10 | 1.074 | 1.216 | 38.6 | 0.053 |
-| fast_cold | 0 (low power) | 28.09 | 4.48 | -10.11 | -7.05 | 1.092 | 1.296 | 19.8 | 0.065 |
-| fast_hot | 1 (high gain) | 27.30 | 5.92 | -12.27 | -9.30 | 1.092 | 1.349 | 38.9 | 0.022 |
-| fast_hot | 0 (low power) | 23.82 | 6.21 | -13.09 | -8.15 | 1.106 | 1.490 | 20.0 | 0.004 |
+| tt | 1 (high gain) | 22.86 | 6.14 | -13.24 | -11.74 | 1.096 | 1.504 | 36.2 | 0.041 |
+| tt | 0 (low power) | 20.11 | 6.28 | -15.46 | -11.20 | 1.116 | 1.652 | 18.5 | 0.058 |
+| slow_cold | 1 (high gain) | 18.63 | 6.51 | -12.88 | -11.43 | 1.102 | 1.696 | 34.0 | 0.019 |
+| slow_cold | 0 (low power) | 16.46 | 6.55 | -14.94 | -11.27 | 1.121 | 1.874 | 17.3 | 0.003 |
+| slow_hot | 1 (high gain) | 13.41 | 8.92 | -13.46 | -11.02 | 1.128 | 2.171 | 33.8 | 0.033 |
+| slow_hot | 0 (low power) | 10.79 | 9.22 | -16.63 | -11.19 | 1.170 | 2.540 | 17.3 | 0.012 |
+| fast_cold | 1 (high gain) | 31.02 | 4.35 | -10.01 | -8.04 | 1.074 | 1.216 | 38.6 | 0.044 |
+| fast_cold | 0 (low power) | 28.13 | 4.48 | -10.08 | -7.00 | 1.092 | 1.296 | 19.8 | 0.060 |
+| fast_hot | 1 (high gain) | 27.34 | 5.92 | -12.25 | -9.23 | 1.092 | 1.349 | 38.9 | 0.030 |
+| fast_hot | 0 (low power) | 23.85 | 6.21 | -13.07 | -8.09 | 1.107 | 1.490 | 20.0 | 0.009 |
 
 The table is printed by `tools/datasheet_table.tcl` from the run's folders.
 
@@ -152,29 +152,28 @@ is from the power bench. The last column is the real-number model's S21 at
 140 GHz against the transistors' (the specification allows 0.5 dB).
 
 Over the 40 fixed-seed mismatch samples of the sign-off run, the standard
-deviation of S21 at 140 GHz in the high-gain range is 0.21 dB at tt, 0.23 dB
-at slow_cold, 0.24 dB at slow_hot, 0.39 dB at fast_cold and 0.29 dB at
-fast_hot (the specification allows 0.4 dB).
+deviation of S21 at 140 GHz in the high-gain range is 0.211 dB at tt,
+0.238 dB at slow_cold, 0.245 dB at slow_hot, 0.396 dB at fast_cold and
+0.292 dB at fast_hot (the specification allows 0.4 dB).
 
 `make mismatch` draws 200 other samples (seed 7, none shared with those 40)
-at fast_cold and slow_hot. Run on a fresh clone of commit 69ffdf4, whose
-circuit is the present one, on 2026-12-23 with the drawn leaves extracted,
-it reads:
+at fast_cold and slow_hot. Run on the same fresh clone of commit 3e92987 on
+2026-12-23 with the drawn leaves extracted, it reads:
 
 | Corner | Samples | sigma of S21 (dB) | 95 % interval (dB) |
 |---|---|---|---|
-| fast_cold | 200 | 0.288 | 0.263 to 0.320 |
-| slow_hot | 200 | 0.212 | 0.193 to 0.235 |
+| fast_cold | 200 | 0.289 | 0.263 to 0.320 |
+| slow_hot | 200 | 0.215 | 0.195 to 0.238 |
 
 The interval is the chi-square interval of a standard deviation with 199
-degrees of freedom. The 40-sample figure at fast_cold, 0.394 dB, lies above
+degrees of freedom. The 40-sample figure at fast_cold, 0.396 dB, lies above
 this interval: the 40 samples are one draw, and this run was not used to tune
 the circuit.
 
 ## Curves
 
 Each plot is drawn from that run by `make datasheet RUN=FOLDER LAYOUT=FOLDER
-LABEL="signoff run of commit a3747ea, 2026-12-23"`, with the run's folder
+LABEL="signoff run of commit 3e92987 on a fresh clone, 2026-12-23"`, with the run's folder
 and the layout that it simulated, and carries that label in its title.
 
 ![S21, S11 and S22 from 100 to 180 GHz](datasheet/s_params.png)
@@ -223,14 +222,15 @@ The figures table, `model/invar_dband_figures.svh`, is generated by `make
 model-figures` from the model bench's runs in that run. In CI the model bench
 simulates both sections again at every corner and range, runs the model on
 those figures and on the committed table, and compares each with the whole
-macro on transistors. The worst S21 error is 0.070 dB (tt, low power)
+macro on transistors. The worst S21 error is 0.060 dB (fast_cold, low power)
 and the worst noise figure error 0.004 dB (slow_hot, high gain). S11 and S22
-of the model stray further, by up to 0.34 dB (fast_cold, high gain) and
-0.38 dB (tt, high gain). Every error comes
+of the model stray further, by up to 0.36 dB (fast_cold, high gain) and
+0.34 dB (tt, high gain). Every error comes
 from the supply wiring that the two sections share in the macro (1 nH and
 0.5 ohm in the benches), because each section is simulated alone with wiring
 of its own. A scratch run of the model bench with VCC held ideal at the pin,
-at tt and fast_cold in the high-gain range on the same circuit, left every
+at tt and fast_cold in the high-gain range on the circuit of commit a3747ea
+(before stage 2's CB-base bus was damped), left every
 error of S21, S11, S22 and noise figure under 0.001 dB.
 
 ## Touchstone files
@@ -240,9 +240,9 @@ S-parameters from 1 to 300 GHz at each corner in each range.
 
 ## Known limits
 
-- In-band stability margin: where |S21| is 0 dB or more, mu reads 1.043
-  at fast_cold with Lb at 0.8 times and the ground returns doubled, against the
-  project's own 1.1. mu and mu-prime from 1 to 300 GHz stay above 1 at every
+- In-band stability margin: where |S21| is 0 dB or more, mu reads 1.073
+  near 103 GHz at fast_cold with Lb at 1.2 times and the ground returns
+  doubled, against the project's own 1.1. mu and mu-prime from 1 to 300 GHz stay above 1 at every
   corner, in both ranges, with Lb at plus or minus 20 %.
 - Neither stage is stable alone at fast_cold (the Lb sweeps above and in
   `doc/lb_sweep.md`). The macro as a whole is.
@@ -250,9 +250,9 @@ S-parameters from 1 to 300 GHz at each corner in each range.
   slow_hot reads 12.92 dB and the noise figure 9.02 dB, past the 13 dB and
   9 dB of the specification (copies of the sign-off run's decks,
   `doc/crossings.md`).
-- With the kit's excess phase on (`sw_nqs=1`, off by default), the output
-  shows negative resistance near 290 GHz at fast_cold: mu 0.909 and mu-prime
-  -0.764 (`doc/crossings.md`).
+- With the kit's excess phase on (`sw_nqs=1`, off by default), mu and
+  mu-prime from 1 to 300 GHz hold 1.004 at every corner, and the in-band mu
+  reads 1.072 at fast_cold (`doc/crossings.md`).
 - S21 changes by 0.67 dB at slow_hot from 1.9 to 2.1 V (supply bench).
 - The spread of S21 from 130 to 150 GHz is 8.2 dB at fast_cold in the
   high-gain range. The gain peak is narrow, so the gain at the band's edges
