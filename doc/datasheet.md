@@ -82,19 +82,23 @@ Above the input rating, the common-base units of stage 2 swing past the kit
 model's vce_max of 1.6 V at fast_cold; the rating keeps at least 3 dB under
 the lowest level where they do. The p1db bench's search steps the input towards
 the 1 dB point, and ngspice reports each npn13G2 that passes vce_max in a
-step. The tt figures are from the sign-off run; the other corners are from
-`signoff sim signoff/invar_dband.toml p1db --corner
-slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --at hg=1` on a fresh clone
-of the same commit, in the high-gain range. The search's steps are uneven, so
-the level where vce_max is first passed lies between the last two columns.
+step. The figures are from `signoff sim signoff/invar_dband.toml p1db
+--corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --at hg=1` in a
+working copy whose circuit and p1db bench are those of commit 3e92987, in the
+high-gain range; at tt it gives the sign-off run's -22.98 dBm. The search's
+steps are uneven, so the level where vce_max is first passed lies between the
+last two columns. At fast_cold the search's steps after -40 dBm were -28 and
+-30.8 dBm, both past vce_max, so single steps of a scratch copy of its deck were run at -35 to -30.5 dBm: up
+to -31 dBm no unit passes vce_max, and at -30.9 dBm three of stage 2's four
+CB units do.
 
 | Corner | Input 1 dB compression (dBm) | Highest step inside vce_max (dBm) | Lowest step past vce_max (dBm) |
 |---|---|---|---|
-| tt | -22.8 | -22.2 | -19.1 |
-| slow_cold | -18.4 | -18.3 | -16 |
-| slow_hot | -15.8 | -15 | none up to -15 |
-| fast_cold | -29.5 | -30.7 | -29.5 |
-| fast_hot | -27.7 | -27 | none up to -27 |
+| tt | -23.0 | -22.3 | -19.1 |
+| slow_cold | -18.5 | -18.5 | -16 |
+| slow_hot | -15.9 | -15 | none up to -15 |
+| fast_cold | -29.6 | -31 (scratch steps) | -30.9 (scratch steps) |
+| fast_hot | -27.8 | -27 | none up to -27 |
 
 At tt and slow_cold the CB units leave their safe area less than 4 dB above
 the compression point, and at fast_cold at or below it, so the compression
