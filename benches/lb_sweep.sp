@@ -2,6 +2,7 @@
 
 .include spice/cascode_core.sp
 .include spice/bias_dac.sp
+.include spice/bus_damp.sp
 .include spice/lumped_l.sp
 .include spice/lumped_line.sp
 
@@ -49,14 +50,8 @@ xdac iref range ibias vcc 0 bias_dac units=7
 xcore base collector bcb bcbr cbt cbtr top vcc ibias 0 cascode_core lb_len={lb_len}
 
 * damping of the CB-base bus, as spice/output_stage.sp has it
-xbdwl bcb bdl1 0 lumped_line len=4 z0=64 q=20
-xbdrl bdl1 bdl2 0 rppd w=40u l=0.5u
-xbdcl bdl2 bdl3 cap_cmim w=5.8u l=5.8u
-xbdgl bdl3 0 lumped_l l={0.5p*gnd_scale} q=20
-xbdwr bcbr bdr1 0 lumped_line len=4 z0=64 q=20
-xbdrr bdr1 bdr2 0 rppd w=40u l=0.5u
-xbdcr bdr2 bdr3 cap_cmim w=5.8u l=5.8u
-xbdgr bdr3 0 lumped_l l={0.5p*gnd_scale} q=20
+xbdl bcb 0 bus_damp
+xbdr bcbr 0 bus_damp
 xload collector top 0 lumped_line len={load_length} z0=50 q=30
 xrdeq collector top 0 rppd w=0.5u l=5.9u
 

@@ -156,12 +156,13 @@ showed at fast_cold before (mu 0.909, mu-prime -0.764).
 | coupling_cap | `spice/coupling_cap.sp`, drawn | Cc, one 3.9 um cap_cmim (about 23 fF) with short stubs to its two edges |
 | lb_damp | `spice/lb_damp.sp`, drawn | one rppd of about 66 ohm, laid across each of stage 1's Lb lines to damp a resonance near 300 GHz |
 | cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line of its drawn length for every wire between them (input feed, bus halves, Lb lines and fork bars, emitter drops, join bars and feeds) and a via-stack inductance for each ground return; CB-base divider at 0.98 of VCC, own VCC branch, mirror node decoupling, damped 2 pF and series-resonant decoupling at the load top (these last are not drawn) |
+| bus_damp | `spice/bus_damp.sp` | an RC to ground (4 um feed, 5 ohm rppd, 50 fF cap_cmim, via stack) at each end of stage 2's CB-base bus, which removes the output's negative resistance near 290 GHz with the kit's excess phase on; not drawn |
 | bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, units times 0.3 mA out of 50 uA in the high-gain range (5 for stage 1, 7 for stage 2) and half of it in the low-power range, thick-oxide RANGE buffer |
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | microstrip as eight pi sections, with its length, impedance and Q |
 | match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads, stubs, series lines and DC blocks |
 | input_stage | `spice/input_stage.sp` | section 1, from RFIN to stage 2's base: match_in, stage 1 with its bias_dac, 24 um Lb lines and an lb_damp across each, Lload1 (83 um), and coupling_cap with its drawn feeds |
-| output_stage | `spice/output_stage.sp` | section 2, from stage 2's base to RFOUT: stage 2 with its bias_dac and 5 um Lb lines, Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and match_out |
+| output_stage | `spice/output_stage.sp` | section 2, from stage 2's base to RFOUT: stage 2 with its bias_dac, 5 um Lb lines and a bus_damp at each end of its CB-base bus, Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and match_out |
 | invar_dband | `spice/invar_dband.sp` | the macro: input_stage and output_stage joined at stage 2's base, where the real-number model cascades them |
 | stage, core | `spice/stage.sp`, `spice/core.sp` | the drawn placement's connectivity, for its LVS only: the same leaves joined by plain nets |
 

@@ -131,8 +131,9 @@ and the noise figure.
 
 ## Fix
 
-The third attempt is in `spice/output_stage.sp` (xbdwl to xbdgr), and the
-lb_sweep bench carries the same RCs on stage 2 alone. The rest of the macro
+The third attempt is `spice/bus_damp.sp`, one instance at each end of the
+bus in `spice/output_stage.sp` (xbdl and xbdr), and the lb_sweep bench
+carries the same two on stage 2 alone. The rest of the macro
 is as it was. `signoff sim signoff/invar_dband.toml sp --corner
 slow_hot,fast_cold --samples 0 --at hg=1 --at lb_scale=0.8,1,1.2 --at
 gnd_scale=1,2` on the change reads S21 13.41 dB at slow_hot, S11 -10.01 dB at
