@@ -67,41 +67,60 @@ lb-sweep:
 signoff:
 	signoff run $(CONFIG)
 
-# S21 sigma at fast_cold and slow_hot over 200 samples of another draw, with its
-# 95 % interval, in build/mismatch/s21_sigma.txt
+# S21 sigma at each corner over 200 samples of another draw, with its 95 %
+# interval, in build/mismatch/s21_sigma.txt (about 16 minutes on 8 cores with
+# MISMATCH_JOBS=8)
 # Seed 7 draws samples 70001 on, none of which the default draw of the
 # s21_sigma row shares. signoff sim exits with 1 when a row misses (the
 # in-band mu), so only a higher code stops here; sigma_interval.tcl then
 # refuses a run with another sample count or a missing corner.
 MISMATCH_SAMPLES ?= 200
 MISMATCH_SEED := 7
-MISMATCH_RUN := signoff sim $(CONFIG) sp --corner fast_cold,slow_hot --samples $(MISMATCH_SAMPLES) \
+MISMATCH_JOBS ?= 2
+MISMATCH_CORNERS ?= tt,slow_cold,slow_hot,fast_cold,fast_hot
+MISMATCH_RUN := signoff sim $(CONFIG) sp --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
 	--seed $(MISMATCH_SEED) --at hg=1 --at lb_scale=1 --at gnd_scale=1
 .PHONY: mismatch
 mismatch:
 	rm -rf build/mismatch
-	$(MISMATCH_RUN) -j 2 --out build/mismatch/run; status=$$?; \
+	$(MISMATCH_RUN) -j $(MISMATCH_JOBS) --out build/mismatch/run; status=$$?; \
 		[ $$status -le 1 ] || { echo "mismatch: signoff sim exited with $$status"; exit 1; }
-	tclsh tools/sigma_interval.tcl --row s21_sigma --samples $(MISMATCH_SAMPLES) --corners fast_cold,slow_hot \
+	tclsh tools/sigma_interval.tcl --row s21_sigma --samples $(MISMATCH_SAMPLES) --corners $(MISMATCH_CORNERS) \
 		--label "$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d), drawn leaves extracted: $(MISMATCH_RUN)" \
 		build/mismatch/run/spec/values.csv build/mismatch/s21_sigma.txt
 
-# drawn core leaves into build/layout: Magic draws, KLayout adds EXTBlock and
-# renders build/layout/core_layout.png (make datasheet renders the datasheet's copy)
+# drawn leaves into build/layout: Magic draws the core (core.tcl), the RF
+# path's leaves (ports.tcl, supply.tcl, bias.tcl) and then the RF path's top
+# cell with its load top (rf_path.tcl), each script with its own log; KLayout
+# adds EXTBlock and renders build/layout/rf_path_layout.png and
+# build/layout/core_layout.png (make datasheet renders the datasheet's copy)
 LEAVES := hbt_array emitter_net base_cap coupling_cap mirror lb_damp
 PLACED := stage1 stage2 core
+PATH_LEAVES := rf_pad dc_block_in dc_block_out load_decap res_plates vcc_branch cb_divider mirror_decap bus_damp deq
+PATH_PLACED := load_top rf_path
+LAYOUT_SCRIPTS := core ports supply bias rf_path
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
+LAYOUT_LABEL = $$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)
 .PHONY: layout
 layout:
 	mkdir -p build/layout
-	rm -f $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) build/layout/wires.txt build/layout/core_layout.png
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	tclsh tools/wires.tcl build/layout/wires.txt spice/cascode_core.sp spice/input_stage.sp spice/output_stage.sp
-	$(KLAYOUT_PY) layout/extblock.py $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds)
-	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png \
-		"$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)" \
+	rm -f $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) $(PATH_LEAVES:%=build/layout/%.gds) \
+		$(PATH_PLACED:%=build/layout/%.gds) build/layout/wires.txt build/layout/core_layout.png \
+		build/layout/rf_path_layout.png
+	for script in $(LAYOUT_SCRIPTS); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$script.tcl </dev/null >build/layout/$$script.log 2>&1 \
+			|| { tail -20 build/layout/$$script.log; echo "layout: layout/$$script.tcl failed"; exit 1; }; \
+	done
+	tclsh tools/wires.tcl build/layout/wires.txt spice/cascode_core.sp spice/input_stage.sp spice/output_stage.sp \
+		spice/match_in.sp spice/match_out.sp
+	$(KLAYOUT_PY) layout/extblock.py $(LEAVES:%=build/layout/%.gds) $(PLACED:%=build/layout/%.gds) \
+		$(PATH_LEAVES:%=build/layout/%.gds) $(PATH_PLACED:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pad_cap.tcl </dev/null >build/layout/pad_cap.log 2>&1 \
+		|| { tail -20 build/layout/pad_cap.log; echo "layout: layout/pad_cap.tcl failed"; exit 1; }
+	grep '^pad_cap:' build/layout/pad_cap.log
+	$(KLAYOUT_PY) layout/render.py build/layout/rf_path_layout.png "$(LAYOUT_LABEL)" build/layout/rf_path.gds
+	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png "$(LAYOUT_LABEL)" \
 		build/layout/core.gds $(LEAVES:%=build/layout/%.gds)
 
 # datasheet curves of one sign-off run into doc/datasheet (needs gnuplot), with

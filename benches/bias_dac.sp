@@ -52,6 +52,10 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 * of 0.1 to 3 ns for the whole 12.5 us and took over 30 minutes, against
 * about a minute at the other corners (doc/notes/bias_dac_bench.md).
 .option method=gear itl1=2000
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix,
+* against an operating point lost as in the sp and noise benches
+* (doc/notes/bench_operating_point.md)
+.option rshunt=1e11
 
 .control
 set num_threads=1

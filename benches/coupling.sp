@@ -33,6 +33,11 @@ rout rfout 0 50
 * mismatch sample at fast_hot) fell to its transient operating point, which
 * left one of them unbiased, S21 near -49 dB.
 .option itl1=500
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix
+* With the RF path's leaves and feeds, gmin and source stepping both failed
+* in some cases and the transient operating point left the macro unbiased
+* (doc/notes/bench_operating_point.md); it moves S21 by about 1e-4 dB.
+.option rshunt=1e11
 
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 

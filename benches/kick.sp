@@ -51,6 +51,10 @@ ikick_b2 0 xdut.b2 dc 0 pulse(0 {kick_amps} {kick_first+2*kick_spacing} {kick_ed
 * shorten a ring. Keep reltol at 1e-4 for the CB base nodes' long RC, as in the
 * tone bench.
 .option method=trap reltol=1e-4 noinit itl1=500
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix,
+* against an operating point lost as in the sp and noise benches
+* (doc/notes/bench_operating_point.md)
+.option rshunt=1e11
 
 .control
 set num_threads=1

@@ -1,20 +1,21 @@
 * lb_sweep bench, one stage against its base inductance
 
 .include spice/cascode_core.sp
-.include spice/bias_dac.sp
-.include spice/bus_damp.sp
-.include spice/lumped_l.sp
-.include spice/lumped_line.sp
+.include spice/bus_damp_feed.sp
 
 * stage 2's Lb lines and load stub
 * Both must equal stage 2's in spice/output_stage.sp, and tools/lb_sweep.tcl
-* stops when either differs. Lb is the two drawn Lb lines (lb_len um each,
+* stops when either differs (the stub as the sum of its three drawn
+* stretches). Lb is the two drawn Lb lines (lb_len um each,
 * z0 64 as spice/cascode_core.sp has them); the bench reports their
 * inductance in parallel, by spice/lumped_line.sp's own formula, so 2.1348e-13
 * henry a um. Each line is held at 0.01 um or more, because a zero-length
 * ladder makes the operating point singular.
 .param lb_len_nominal = 5
-.param load_length = 155
+.param load_a = 20.72
+.param load_b = 67.55
+.param load_c = 29.73
+.param load_length = {load_a + load_b + load_c}
 .param lb_factor = 1
 .param lb_len = {max(lb_len_nominal*lb_factor*lb_scale, 0.01)}
 .csparam lb_swept = {lb_len*1e-6*sqrt(4.0)/299792458*64/2}
@@ -42,18 +43,28 @@ rrange rangedrv range 100
 .csparam vce_least = 0.5
 .csparam vce_greatest = 1.3
 
-* stage 2 with its own bias, Lb lines, load stub and de-Q resistor
+* stage 2 with its own bias, Lb lines, out feed, load stub and de-Q resistor,
+* as spice/output_stage.sp draws them; port 2 stands on the output tee
 xdac iref range ibias vcc 0 bias_dac units=7
 * more Newton steps for the operating point, as in the sp bench
 .option itl1=500
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix
+* With the RF path's leaves and feeds, gmin and source stepping both failed
+* in some cases and the transient operating point left the macro unbiased
+* (doc/notes/bench_operating_point.md); it moves S21 by about 1e-4 dB.
+.option rshunt=1e11
 
-xcore base collector bcb bcbr cbt cbtr top vcc ibias 0 cascode_core lb_len={lb_len}
+xcore base collector bcb bcbr cbt cbtr top vcc ibias 0 cascode_core lb_len={lb_len} mdec_len=53.89 div_len=11.38
 
 * damping of the CB-base bus, as spice/output_stage.sp has it
-xbdl bcb 0 bus_damp
-xbdr bcbr 0 bus_damp
-xload collector top 0 lumped_line len={load_length} z0=50 q=30
-xrdeq collector top 0 rppd w=0.5u l=5.9u
+xbdl bcb 0 bus_damp_feed
+xbdr bcbr 0 bus_damp_feed
+xofeed collector tee 0 lumped_line len=32.53 z0=52 q=30 eeff=3.44
+xload2a tee n2a 0 lumped_line len={load_a} z0=50 q=30 eeff=3.44
+xload2b n2a n2b 0 lumped_line len={load_b} z0=50 q=30 eeff=3.44
+xload2c n2b top 0 lumped_line len={load_c} z0=50 q=30 eeff=3.44
+xrdeq dqa n2a 0 deq
+xdqf dqa n2b 0 lumped_line len=79.08 z0=93 q=30 eeff=3.2
 
 * 50 ohm ports through DC blocks
 * The blocks are ideal and large (0.16 mohm at 1 GHz), so the ports see the
@@ -61,7 +72,7 @@ xrdeq collector top 0 rppd w=0.5u l=5.9u
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 cblock1 port1 base 1u
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
-cblock2 port2 collector 1u
+cblock2 port2 tee 1u
 
 * sweep Lb, one Touchstone file per value
 * lb_values.txt lists each file's index, factor, Lb and nominal Lb in henry

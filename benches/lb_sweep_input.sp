@@ -1,10 +1,6 @@
 * lb_sweep_input bench, stage 1 against its base inductance
 
 .include spice/cascode_core.sp
-.include spice/bias_dac.sp
-.include spice/lb_damp.sp
-.include spice/lumped_l.sp
-.include spice/lumped_line.sp
 
 * stage 1's Lb lines, damping wires and load stub
 * Each must equal stage 1's in spice/input_stage.sp; tools/lb_sweep.tcl stops
@@ -14,9 +10,9 @@
 * across them. Each damping wire runs beside its line back to the bus end, so
 * it is swept with the line. Both are held at 0.01 um or more, because a
 * zero-length ladder makes the operating point singular.
-.param lb_len_nominal = 24
-.param damp_len_nominal = 24.68
-.param load_length = 83
+.param lb_len_nominal = 12
+.param damp_len_nominal = 12.68
+.param load_length = 90.00
 .param lb_factor = 1
 .param lb_len = {max(lb_len_nominal*lb_factor*lb_scale, 0.01)}
 .param damp_len = {max(damp_len_nominal*lb_factor*lb_scale, 0.01)}
@@ -55,13 +51,18 @@ rrange rangedrv range 100
 xdac iref range ibias vcc 0 bias_dac units=5
 * more Newton steps for the operating point, as in the sp bench
 .option itl1=500
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix
+* With the RF path's leaves and feeds, gmin and source stepping both failed
+* in some cases and the transient operating point left the macro unbiased
+* (doc/notes/bench_operating_point.md); it moves S21 by about 1e-4 dB.
+.option rshunt=1e11
 
-xcore base collector bcb bcbr cbt cbtr top vcc ibias 0 cascode_core lb_len={lb_len}
+xcore base collector bcb bcbr cbt cbtr top vcc ibias 0 cascode_core lb_len={lb_len} mdec_len=40.04 div_len=11.38
 xdwl bcb dal 0 lumped_line len={damp_len} z0=80 q=20
 xdampl dal cbt 0 lb_damp
 xdwr bcbr dar 0 lumped_line len={damp_len} z0=80 q=20
 xdampr dar cbtr 0 lb_damp
-xload collector top 0 lumped_line len={load_length} z0=50 q=30
+xload collector top 0 lumped_line len={load_length} z0=50 q=30 eeff=3.44
 
 * 50 ohm ports through DC blocks
 * The blocks are ideal and large (0.16 mohm at 1 GHz), so the ports see the

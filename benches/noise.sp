@@ -42,6 +42,11 @@ rload rfout 0 50 noisy=0
 * gmin stepping failed and the transient operating point left the supplies at
 * 0 V (0.05 mA); 800 was the least that held it, and 2000 leaves room.
 .option itl1=2000
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix
+* With the RF path's leaves and feeds, gmin and source stepping both failed
+* in some cases and the transient operating point left the macro unbiased
+* (doc/notes/bench_operating_point.md); it moves S21 by about 1e-4 dB.
+.option rshunt=1e11
 
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 

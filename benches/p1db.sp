@@ -45,6 +45,10 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 * the step size. warn=1 makes ngspice report each HBT past the model's
 * vce_max of 1.6 V, up to maxwarns lines for each step.
 .option method=trap reltol=1e-4 noinit warn=1 maxwarns=8
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix,
+* against an operating point lost as in the sp and noise benches
+* (doc/notes/bench_operating_point.md)
+.option rshunt=1e11
 
 .control
 set num_threads=1

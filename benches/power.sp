@@ -31,7 +31,9 @@ rout rfout 0 50
 
 xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 
-.tran 40p 1.5u 0 40p
+* Steps of at most 200 ps: 40 ps gave the same power and ripple (36.20 mW at
+* tt, 0.7355 against 0.7351 % at slow_hot) in 1.6 to 1.8 times the time
+.tran 40p 1.5u 0 200p
 
 .control
 set num_threads=1

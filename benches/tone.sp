@@ -44,6 +44,10 @@ xdut rfin rfout vcc iref1 iref2 range 0 invar_dband
 * the CB base nodes (about 1 ns of RC), and the gain under drive moves with
 * the step size.
 .option method=trap reltol=1e-4 noinit
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix,
+* against an operating point lost as in the sp and noise benches
+* (doc/notes/bench_operating_point.md)
+.option rshunt=1e11
 
 .control
 set num_threads=1

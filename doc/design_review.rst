@@ -501,3 +501,50 @@ draw-order decks. No serious fault was found.
      - Fixed: the README's blocks and benches tables and the DAC's
        comment.
      - Read, no test.
+
+Findings 36 and 38 of the review of the plan
+--------------------------------------------
+
+Findings 36 and 38 of *invar-dband design review*, section "Review of the
+plan", apply to drawing the RF path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 36
+     - A drawn pad smaller than 12 fF flatters the rows (7 fF at both pads:
+       S21 at slow_hot 13.63 against 13.41 dB, S11 at fast_cold -12.75
+       against -10.01 dB).
+     - serious
+     - Fixed: match_in and match_out carry the drawn pad's extraction
+       (8.05 fF) and a top-up of 3.95 fF; ``layout/pad_cap.tcl`` extracts
+       the pad in ``make layout`` and stops the build when the extraction
+       exceeds 12 fF or the two do not sum to 12 fF.
+     - ``make layout`` (every CI run); row rf_pad_cap in the core's
+       configuration.
+   * - 38
+     - The locked sigma row follows the draw order: each added device moves
+       the 40 fixed-seed samples.
+     - minor
+     - Done: the row was read after each change of the device list, and the
+       design margin is quoted from ``make mismatch`` (200 samples of seed
+       7). Drawing the RF path adds 24 devices; the retune in
+       ``doc/notes/rf_path_drawn.md`` was judged on the lock's seeds and on
+       seed 7.
+     - Rows s21_sigma and s21_sigma_margin; ``make mismatch``, outside CI,
+       in the datasheet.
+
+Review of the drawn RF path
+---------------------------
+
+One reader who had no part in the change read the specification, the plan's
+section on the drawn RF path, the review's findings 32 to 40, and the
+change's circuit, layout, benches and configuration, and ran DRC, LVS, pex
+and the core's rows, the two Lb sweep benches and the sp bench at tt, and
+scratch copies of the sp deck at slow_hot and fast_cold. Its findings:

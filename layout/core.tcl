@@ -85,7 +85,7 @@ set size [dict create \
     rref_l    0.5  \
     cc_side   3.9  \
     cc_stub   1.0  \
-    ls1       24.0 \
+    ls1       12.0 \
     ls2       5.0  \
     dp_w      3.0  \
     dp_l      0.5  \
@@ -122,11 +122,11 @@ set gen [dict create \
     rp_hw 0.18  rp_hh 0.185  rp_pitch 0.98 \
 ]
 
-source [file join [file dirname [info script]] draw.tcl]
-
 # Draw everything, failing on any error
 # Magic itself exits with status 0 after a script error.
 set failed [catch {
+
+source [file join [file dirname [info script]] draw.tcl]
 
 gds readonly true
 gds read $kit_gds

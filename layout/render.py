@@ -5,7 +5,9 @@
 Each GDS's top cell is placed left to right, bottom-aligned, 10 um apart, and
 named under itself; RUN goes in the caption. A top cell already read with an
 earlier file (a leaf inside the core) is taken from there. Colours are the
-kit's layer properties. The file is for the datasheet, not for any check.
+kit's layer properties. The image is WIDTH_PX wide, or narrower where that
+would make it more than HEIGHT_PX tall (the RF path's top cell stands on
+end). The file is for the datasheet, not for any check.
 """
 
 import os
@@ -18,6 +20,10 @@ GAP_UM = 10.0
 # Width of one caption letter: the font is drawn in pixels, about 2 um here
 NAME_UM = 2.0
 WIDTH_PX = 1200
+HEIGHT_PX = 900
+# Room under the cells for the caption, and a line of it, in pixels
+CAPTION_PX = 40
+LINE_PX = 14
 CAPTION = (63, 0)
 
 
@@ -47,6 +53,14 @@ def main(out, run, paths):
                 cell.shapes(li).erase(shape)
     sheet = layout.create_cell("core_leaves")
     caption = layout.layer(*CAPTION)
+    # Set the names' lines a font's height apart at the image's scale
+    # The font is drawn in pixels, so a tall cell, drawn at fewer pixels to
+    # the um, needs the lines further apart in um.
+    wide = sum(max(c.dbbox().width(), NAME_UM * len(c.name)) + GAP_UM for c in tops) - GAP_UM
+    tall = max(c.dbbox().height() for c in tops)
+    um_px = max(wide / WIDTH_PX, tall / (HEIGHT_PX - CAPTION_PX))
+    name_y = -max(3.0, LINE_PX * um_px)
+    run_y = name_y - max(4.0, LINE_PX * um_px)
     x = 0.0
     for cell in tops:
         box = cell.dbbox()
@@ -61,11 +75,11 @@ def main(out, run, paths):
             label = " / ".join(sorted(set(names)))
             sheet.shapes(caption).insert(db.DText(label, at * text.trans, 0.6, 0))
         # Name each leaf under it
-        sheet.shapes(caption).insert(db.DText(cell.name, db.DTrans(x, -3.0), 2.0, 0))
+        sheet.shapes(caption).insert(db.DText(cell.name, db.DTrans(x, name_y), 2.0, 0))
         # Leave room for a name wider than its cell
         x += max(box.width(), NAME_UM * len(cell.name)) + GAP_UM
     sheet.shapes(caption).insert(
-        db.DText(f"drawn by layout/core.tcl, {run}", db.DTrans(0.0, -7.0), 2.0, 0))
+        db.DText(f"drawn by make layout, {run}", db.DTrans(0.0, run_y), 2.0, 0))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -86,9 +100,13 @@ def main(out, run, paths):
     full = sheet.dbbox()
     full = db.DBox(full.left, full.bottom, max(full.right, x - GAP_UM), full.top).enlarged(2.0)
     view.zoom_box(full)
-    height = int(WIDTH_PX * full.height() / full.width()) + 40
-    view.save_image(out, WIDTH_PX, height)
-    print(f"render: {out}, {WIDTH_PX} x {height} px")
+    width = WIDTH_PX
+    height = int(width * full.height() / full.width()) + CAPTION_PX
+    if height > HEIGHT_PX:
+        width = int((HEIGHT_PX - CAPTION_PX) * full.width() / full.height())
+        height = HEIGHT_PX
+    view.save_image(out, width, height)
+    print(f"render: {out}, {width} x {height} px")
 
 
 if __name__ == "__main__":

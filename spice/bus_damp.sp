@@ -6,12 +6,12 @@
 * 290 GHz. One RC at each end makes the bus resistive there (5.3 - j1.4 ohm),
 * and at 140 GHz, where the bus is j3 ohm against each cap's -j23 ohm, the
 * two leave it nearly as it was (doc/notes/excess_phase_output_resonance.md).
-* Not drawn: the 4 um feed and the via stack are estimates.
-.subckt bus_damp bus vss
+* ret is the cap's bottom plate, which spice/output_stage.sp returns to ground
+* through its via stack; the 4 um feed from the bus's end is there too. vss is
+* the resistor's guard ring.
+.subckt bus_damp bus ret vss
 
-xwire bus n1 vss lumped_line len=4 z0=64 q=20 $ 4 um feed from the bus end
-xr n1 n2 vss rppd w=40u l=0.5u $ 5 ohm, wide and short for little inductance
-xc n2 n3 cap_cmim w=5.8u l=5.8u $ about 50 fF, -j11 ohm at 290 GHz, -j23 ohm at 140 GHz
-xvia n3 vss lumped_l l={0.5p*gnd_scale} q=20 $ via stack to ground, as each stage's ground return
+xr bus mid vss rppd w=40u l=0.5u $ 5 ohm, wide and short for little inductance
+xc mid ret cap_cmim w=5.8u l=5.8u $ about 50 fF, -j11 ohm at 290 GHz, -j23 ohm at 140 GHz
 
 .ends bus_damp

@@ -6,8 +6,8 @@
 * zero inductance. layout/core.tcl draws the placement (cells stage1 and
 * stage2) and writes each wire's length to build/layout/wires.txt; `make
 * layout` stops when a length here differs from the drawn one.
-* Not drawn: the CB-base divider, the mirror node decoupling, the load-top
-* decoupling and resonators, and the own VCC branch.
+* The CB-base divider, the mirror node decoupling, the own VCC branch and the
+* load top's decoupling and resonant plates are drawn leaves too.
 * ground-return scale, 2 in the rows that double it
 .param gnd_scale = 1
 
@@ -15,7 +15,7 @@
 * pins bcb and bcbr are the CB-base bus's left and right ends, cbt and cbtr
 * the left and right fork bars, so that the macro can lay a damping resistor
 * across an Lb line; the CB-base divider lands on cbt
-.subckt cascode_core in out bcb bcbr cbt cbtr vtop vcc ibias vss lb_len=12
+.subckt cascode_core in out bcb bcbr cbt cbtr vtop vcc ibias vss lb_len=12 mdec_len=40 div_len=10
 
 * stage ground, returned to the macro's ground plane
 * 0.5 pH for the via stack and plane between the stage and the pads' ground;
@@ -96,34 +96,28 @@ xmirror ibias ina rb4 eref gs mirror
 
 * CB-base divider, 0.98 of VCC at 55 uA
 * At 1.9 V and 85 C both devices of the cascode sit near quasi-saturation, so
-* the divider shares the stack rather than favouring the CB: at 0.98 the CE
-* and the CB each keep about 0.9 V at slow_hot (0.77 and 1.05 V at 0.93),
-* S21 there rises 0.1 dB, the noise figure falls 0.1 dB, and S21 moves less
-* with VCC (0.51 dB from 1.9 to 2.1 V at slow_hot against 0.77 dB). The CB
-* keeps 0.86 V at fast_hot.
-xrdt vcc cbt gs rhigh w=2u l=0.9u $ 0.7 kohm, wide so that its heads add little
-xrdb cbt gs gs rhigh w=0.5u l=11.5u $ 34.3 kohm
-
-* mirror node decoupling
-* 1 pF keeps the reference's noise and the DAC off the RF base
-xcib ibias gs cap_cmim w=26u l=26u
-
+* the divider shares the stack rather than favouring the CB (spice/cb_divider.sp
+* and doc/notes/supply_cb_vce.md). It stands beside the left fork bar, on a
+* drawn TopMetal1 strap of div_len um, 2 um wide (about 74 ohm in the oxide).
+xdivfeed cbt cbd gs lumped_line len={div_len} z0=74 q=20
+xdiv vcc cbd gs cb_divider
+* mirror node decoupling, 1 pF, at the end of a drawn wire of mdec_len um
+* (Metal5, 3 um wide, about 65 ohm in the oxide over the core's taps)
+xmdfeed ibias imd gs lumped_line len={mdec_len} z0=65 q=20
+xmdec imd gs mirror_decap
+* the load top: Lload ends at vtop, the centre of a 15 um TopMetal2 junction
+* square (cell load_top); the three resonant plates sit on three of its
+* edges, the decoupling and the VCC branch at the ends of drawn feeds, each
+* modelled as a line from vtop to its pin
 * own VCC branch, a few ohms
-xrbr vcc vtop gs rsil w=6u l=2u
-
-* RF decoupling at the top of the load
-* 2 pF to ground, damped by 10 ohm and 2 pF
-xcdec vtop gs gs cap_rfcmim w=36u l=36u wfeed=10u
-xrdamp vtop damp gs rppd w=20u l=0.5u
-xcdamp damp gs cap_cmim w=36u l=36u
-
-* series-resonant shunts near 140 GHz
-* The 2 pF plate is inductive at 140 GHz, so these ground the load top there.
-* One plate alone resonates too sharply to hold over the cap corners, so three
-* slightly different plates share the band; the 8.2 um one holds 150 GHz at
-* the wcs cap corner, where the other two have turned inductive.
-xcres1 vtop gs gs cap_rfcmim w=8.7u l=8.7u wfeed=4u
-xcres2 vtop gs gs cap_rfcmim w=9.3u l=9.3u wfeed=4u
-xcres3 vtop gs gs cap_rfcmim w=8.2u l=8.2u wfeed=4u
-
+xbrfeed vtop vbr gs lumped_line len=24.42 z0=50 q=30 eeff=3.44
+xbranch vcc vbr gs vcc_branch
+* RF decoupling at the top of the load, damped
+xdecfeed vtop vdec gs lumped_line len=30.88 z0=50 q=30 eeff=3.44
+xdec vdec gs load_decap
+* series-resonant shunts near 140 GHz, where the decoupling plate is inductive
+xresf1 vtop vr1 gs lumped_line len=7.50 z0=50 q=30 eeff=3.44
+xresf2 vtop vr2 gs lumped_line len=7.50 z0=50 q=30 eeff=3.44
+xresf3 vtop vr3 gs lumped_line len=7.50 z0=50 q=30 eeff=3.44
+xres vr1 vr2 vr3 gs res_plates
 .ends cascode_core

@@ -3,7 +3,7 @@
 .include match_in.sp
 .include match_out.sp
 .include cascode_core.sp
-.include bus_damp.sp
+.include bus_damp_feed.sp
 .include input_stage.sp
 .include output_stage.sp
 

@@ -1,15 +1,18 @@
 * Lumped TopMetal2 microstrip line
 
-* TopMetal2 over a Metal1 ground, effective permittivity 4.0, so a wavelength at
-* 140 GHz is 1071 um. The line is cut into 8 equal pi sections, each under a
-* twentieth of a wavelength for lengths up to 428 um. A shorted 400 um stub then
+* eeff is the line's effective permittivity. The core's short wires keep the
+* estimate of 4.0; the RF lines drawn on TopMetal2 over the Metal1 ground
+* plane take 3.44 from a field solution of the kit's stack with its oxide and
+* nitride cover (doc/notes/line_width.md). At 4.0 a wavelength at 140 GHz is
+* 1071 um. The line is cut into 8 equal pi sections, each under a twentieth
+* of a wavelength for lengths up to 428 um. A shorted 400 um stub then
 * reads 0.6 % low in reactance at 140 GHz, where 4 sections would read 2.5 % low.
 * Each section's series inductance is a lumped_l with the line's q at 140 GHz,
 * so spice/lumped_l.sp must be included beside this file.
-.subckt lumped_line a b vss len=100 z0=50 q=30
+.subckt lumped_line a b vss len=100 z0=50 q=30 eeff=4.0
 
 * Compute line inductance and capacitance
-.param delay = {len*1e-6*sqrt(4.0)/299792458}
+.param delay = {len*1e-6*sqrt(eeff)/299792458}
 .param inductance = {delay*z0}
 .param capacitance = {delay/z0}
 

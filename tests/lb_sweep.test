@@ -182,6 +182,14 @@ test macro-6 {a stub length other than the macro's fails} -body {
     failure $first {*}$four --macro $macro --load xload1
 } -match glob -result {1 0 {*stub is 212 um but * sets xload1 to 123 um}}
 
+test macro-6a {a stub drawn in stretches is read as their sum} -body {
+    figures $first [list {*}$four --macro $macro --load xload3a,xload3b] lb_chosen_ph
+} -match near -result 2.3
+
+test macro-6b {stretches that sum to another length fail} -body {
+    failure $first {*}$four --macro $macro --load xload3a,xload1
+} -match glob -result {1 0 {*stub is 212 um but * sets xload3a + xload1 to 323 um}}
+
 test macro-7 {a missing macro fails} -body {
     failure $first {*}$four --macro [file join $cases no_such_macro.sp]
 } -match glob -result {1 0 {*cannot open the file}}

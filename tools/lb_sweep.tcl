@@ -16,7 +16,7 @@ namespace eval lb_sweep {
     variable frequency 140e9
     variable from 1e9
     variable to 300e9
-    variable usage "usage: tclsh lb_sweep.tcl ?--factors LIST? ?--macro FILE? ?--inductor NAME? ?--parameter NAME? ?--henry-per-unit X? ?--load NAME? FOLDER"
+    variable usage "usage: tclsh lb_sweep.tcl ?--factors LIST? ?--macro FILE? ?--inductor NAME? ?--parameter NAME? ?--henry-per-unit X? ?--load NAME,...? FOLDER"
 }
 
 proc lb_sweep::fail {message} {
@@ -169,10 +169,14 @@ proc lb_sweep::main {arguments} {
                 error [format "the bench sweeps about %g pH but %s sets %s to %g pH" \
                     [expr {$nominal * 1e12}] $macro $inductor [expr {$macro_inductance * 1e12}]]
             }
-            set macro_length [macro_value $macro $load len]
+            # A stub drawn in stretches is the sum of its instances' lengths
+            set macro_length 0.0
+            foreach instance [split $load ,] {
+                set macro_length [expr {$macro_length + [macro_value $macro $instance len]}]
+            }
             if {![same $macro_length [lindex $rows 0 3]]} {
                 error [format "the bench's stub is %g um but %s sets %s to %g um" \
-                    [lindex $rows 0 3] $macro $load $macro_length]
+                    [lindex $rows 0 3] $macro [join [split $load ,] " + "] $macro_length]
             }
         }
         set results {}

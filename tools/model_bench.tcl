@@ -231,6 +231,11 @@ rcomp2 iref2 0 10meg
 vrange rangedrv 0 dc {hg*vdd}
 rrange rangedrv range 100
 .option itl1=500
+* a 100 Gohm shunt from every node to ground, noiseless in ngspice's matrix
+* With the RF path's leaves and feeds, gmin and source stepping both failed
+* in some cases and the transient operating point left the macro unbiased
+* (doc/notes/bench_operating_point.md); it moves S21 by about 1e-4 dB.
+.option rshunt=1e11
 }
     puts $channel $body
     puts $channel ".control"

@@ -1,14 +1,14 @@
 # Drawn wire lengths against the schematic
 #
-# Reads build/layout/wires.txt, which layout/core.tcl writes, and the
-# schematic files that carry each wire as a lumped_line, and fails when a
-# wire is missing on either side or its length differs by more than the
-# file's last digit. Usage: tclsh wires.tcl WIRES CASCODE_CORE INPUT_STAGE
-# OUTPUT_STAGE
+# Reads build/layout/wires.txt, which layout/core.tcl and layout/rf_path.tcl
+# write, and the schematic files that carry each wire as a lumped_line, and
+# fails when a wire is missing on either side or its length differs by more
+# than the file's last digit. Usage: tclsh wires.tcl WIRES CASCODE_CORE
+# INPUT_STAGE OUTPUT_STAGE MATCH_IN MATCH_OUT
 
 source [file join [file dirname [file normalize [info script]]] lb_sweep.tcl]
 
-set usage "usage: tclsh wires.tcl WIRES CASCODE_CORE INPUT_STAGE OUTPUT_STAGE"
+set usage "usage: tclsh wires.tcl WIRES CASCODE_CORE INPUT_STAGE OUTPUT_STAGE MATCH_IN MATCH_OUT"
 
 # Where each drawn wire stands in the schematic
 # Every stage's wires but its Lb lines stand in cascode_core, which both
@@ -22,10 +22,22 @@ set stage_wires {
     bar_e1 xbar1 len bar_e2 xbar2 len bar_e3 xbar3 len bar_e4 xbar4 len
     feed_e12 xfeed12 len feed_e34 xfeed34 len in_feed xinfeed len
 }
+# The RF path's lines and feeds stand in the matching networks and in the
+# section that holds each load stub, and so do the de-Q resistor's feeds;
+# the load top's feeds in cascode_core, as both stages share them. Each
+# stage's ibias wire to its mirror node decoupling and its divider's cbt
+# strap stand in cascode_core too, as the stage instance's mdec_len and
+# div_len, as its Lb lines do.
 set section_wires {
     stage1 input {lb_left xcore1 lb_len lb_right xcore1 lb_len damp_left xdwl len damp_right xdwr len}
     stage2 output {lb_left xcore2 lb_len lb_right xcore2 lb_len}
     core input {out_cc xoutcc len interstage xinterstage len}
+    rf_path match_in {pad_in_feed xpadfeed len tee_block_in xteefeed len in_stub xstub len}
+    rf_path input {ibias_feed1 xcore1 mdec_len cbt_strap1 xcore1 div_len}
+    rf_path output {out_feed xofeed len load2_a xload2a len load2_b xload2b len load2_c xload2c len
+        deq_feed xdqf len ibias_feed2 xcore2 mdec_len cbt_strap2 xcore2 div_len}
+    rf_path match_out {block_out_feed xbfeed len out_line xline len out_stub xstub len pad_out_feed xpadfeed len}
+    load_top core {dec_feed xdecfeed len res_feed1 xresf1 len res_feed2 xresf2 len res_feed3 xresf3 len branch_feed xbrfeed len}
 }
 set tolerance 0.005
 
@@ -43,11 +55,11 @@ proc slurp {path} {
     return $text
 }
 
-if {[llength $argv] != 4} {
+if {[llength $argv] != 6} {
     puts stderr $usage
     exit 2
 }
-lassign $argv wires_path core_path input_path output_path
+lassign $argv wires_path core_path input_path output_path match_in_path match_out_path
 
 # Read the drawn lengths
 set drawn [dict create]

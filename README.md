@@ -155,39 +155,60 @@ showed at fast_cold before (mu 0.909, mu-prime -0.764).
 | mirror | `spice/mirror.sp`, drawn | R_B with its four copies in the reference's base path (N = 4) in one common-centroid row, and the reference's own R_E of 33 ohm |
 | coupling_cap | `spice/coupling_cap.sp`, drawn | Cc, one 3.9 um cap_cmim (about 23 fF) with short stubs to its two edges |
 | lb_damp | `spice/lb_damp.sp`, drawn | one rppd of about 66 ohm, laid across each of stage 1's Lb lines to damp a resonance near 300 GHz |
-| cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line of its drawn length for every wire between them (input feed, bus halves, Lb lines and fork bars, emitter drops, join bars and feeds) and a via-stack inductance for each ground return; CB-base divider at 0.98 of VCC, own VCC branch, mirror node decoupling, damped 2 pF and series-resonant decoupling at the load top (these last are not drawn) |
-| bus_damp | `spice/bus_damp.sp` | an RC to ground (4 um feed, 5 ohm rppd, 50 fF cap_cmim, via stack) at each end of stage 2's CB-base bus, which removes the output's negative resistance near 290 GHz with the kit's excess phase on; not drawn |
+| rf_pad | `spice/rf_pad.sp`, drawn | a ground-signal-ground pad, metal only; its extraction (8.05 fF) and a top-up make the 12 fF of the specification in match_in and match_out |
+| dc_block_in, dc_block_out | `spice/dc_block_in.sp`, `spice/dc_block_out.sp`, drawn | the input network's 6.5 um cap_cmim and the output network's 17.8 um cap_rfcmim |
+| load_decap, res_plates, vcc_branch | `spice/load_decap.sp`, `spice/res_plates.sp`, `spice/vcc_branch.sp`, drawn | a load top's damped 2 pF, its three series-resonant plates round the load stub's end, and the stage's own VCC branch (a 3 ohm rsil) |
+| cb_divider, mirror_decap | `spice/cb_divider.sp`, `spice/mirror_decap.sp`, drawn | a stage's CB-base divider at 0.98 of VCC (two rhigh) and its mirror node's 1 pF |
+| bus_damp, deq | `spice/bus_damp.sp`, `spice/deq.sp`, drawn | stage 2's CB-base bus damping (5 ohm rppd and 50 fF), and the 3.2 kohm de-Q rppd across Lload2 |
+| cascode_core | `spice/cascode_core.sp` | one stage from the leaves above, with a lumped line of its drawn length for every wire between them (input feed, bus halves, Lb lines and fork bars, emitter drops, join bars and feeds, the load top's feeds, the ibias wire and the divider's strap) and a via-stack inductance for each ground return |
+| bus_damp_feed | `spice/bus_damp_feed.sp` | a bus_damp with its 4 um feed and via stack at each end of stage 2's CB-base bus, which removes the output's negative resistance near 290 GHz with the kit's excess phase on; the leaf is drawn, but not yet placed at the bus's ends |
 | bias_dac | `spice/bias_dac.sp` | sg13_hv PMOS mirror, units times 0.3 mA out of 50 uA in the high-gain range (5 for stage 1, 7 for stage 2) and half of it in the low-power range, thick-oxide RANGE buffer |
 | lumped_l | `spice/lumped_l.sp` | inductor with Q stated at 140 GHz and a loss that follows the square root of frequency (R-L ladder) |
 | lumped_line | `spice/lumped_line.sp` | microstrip as eight pi sections, with its length, impedance and Q |
-| match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads, stubs, series lines and DC blocks |
-| input_stage | `spice/input_stage.sp` | section 1, from RFIN to stage 2's base: match_in, stage 1 with its bias_dac, 24 um Lb lines and an lb_damp across each, Lload1 (83 um), and coupling_cap with its drawn feeds |
-| output_stage | `spice/output_stage.sp` | section 2, from stage 2's base to RFOUT: stage 2 with its bias_dac, 5 um Lb lines and a bus_damp at each end of its CB-base bus, Lload2 (155 um) with a 3.2 kohm de-Q resistor across it, and match_out |
+| match_in, match_out | `spice/match_in.sp`, `spice/match_out.sp` | pads with their top-up, drawn feeds, stubs, the output series line and the DC blocks |
+| input_stage | `spice/input_stage.sp` | section 1, from RFIN to stage 2's base: match_in, stage 1 with its bias_dac, 12 um Lb lines and an lb_damp across each, Lload1 (90 um, not drawn yet), and coupling_cap with its drawn feeds |
+| output_stage | `spice/output_stage.sp` | section 2, from stage 2's base to RFOUT: stage 2 with its bias_dac, 5 um Lb lines and a bus_damp at each end of its CB-base bus, the 32.5 um out feed, Lload2 (118 um in three drawn stretches) with the 3.2 kohm de-Q resistor across most of it, and match_out |
 | invar_dband | `spice/invar_dband.sp` | the macro: input_stage and output_stage joined at stage 2's base, where the real-number model cascades them |
-| stage, core | `spice/stage.sp`, `spice/core.sp` | the drawn placement's connectivity, for its LVS only: the same leaves joined by plain nets |
+| stage, core, load_top, rf_path | `spice/stage.sp`, `spice/core.sp`, `spice/load_top.sp`, `spice/rf_path.sp` | the drawn placements' connectivity, for their LVS only: the same leaves joined by plain nets |
 
-`layout/core.tcl` draws the leaves and their placement in Magic (`make
+`layout/core.tcl` draws the core's leaves and their placement in Magic (`make
 layout`), from the kit's npn13G2 cells and its rppd, cap_rfcmim and cap_cmim
 generators: each stage (cells stage1 and stage2) has its row, a base_cap on
 each side at the end of an Lb line, two emitter networks abutted under the row
 with the mirror between them, and an input feed on TopMetal2 up the axis;
 stage 1 also has an lb_damp beside each fork bar, wired back to the bus end;
-the cell core stacks stage 2 above stage 1 with Cc between them. The script writes each
-drawn wire's length to `build/layout/wires.txt`, and `make layout` stops
-(`tools/wires.tcl`) when cascode_core or the macro carries another length.
-`signoff/invar_dband_core.toml` holds the leaves and the core to DRC and LVS
-(the core's LVS cannot see lb_damp, whose two ends are one net there, as the
-Lb line is a plain wire in that view: `doc/notes/lb_damp_lvs.md`),
-and each leaf to one row: the CE-CB node's wiring capacitance, the pair
-bypass's resonance, C_B's feed inductance and Cc's capacitance. A planted slip
-in the script (`tests/faults/reference_pads_loop.patch`) must fail its LVS. In
-the macro's configuration every bench simulates the leaves' extracted netlists
-(capacitance only), joined by the drawn wires as lumped lines. Not drawn: the
-matching networks, the load stubs, the pads, the bias DACs, and the
-decoupling, divider and VCC branch of each stage. `doc/datasheet/core_layout.png` shows
-the core and its leaves.
+the cell core stacks stage 2 above stage 1 with Cc between them.
+`layout/ports.tcl`, `layout/supply.tcl` and `layout/bias.tcl` draw the RF
+path's leaves (the pads, the DC blocks, the load top's decoupling, resonant
+plates and VCC branch, the CB-base divider, the mirror node decoupling,
+bus_damp and the de-Q resistor), and `layout/rf_path.tcl` places them with
+the core in the top cell rf_path: RFIN at the bottom edge, RFOUT at the top,
+the input stub, Lload2 and the output stub to the right on TopMetal2 over a
+Metal1 ground plane at 50 ohm (`doc/notes/line_width.md`), stage 2's load top
+(cell load_top) at Lload2's end, and each stage's divider and mirror
+decoupling on the left, where the bias DACs will stand. Every script writes
+each drawn wire's length to `build/layout/wires.txt`, and `make layout` stops
+(`tools/wires.tcl`) when the schematic carries another length;
+`layout/pad_cap.tcl` stops it when the drawn pad extracts more than 12 fF or
+the schematic's top-up does not make 12 fF with it.
+`signoff/invar_dband_core.toml` holds every leaf, the core, load_top and
+rf_path to DRC and LVS (the LVS of a placement cannot see lb_damp or the de-Q
+resistor, whose two ends are one net there: `doc/notes/lb_damp_lvs.md`; the
+pad alone, metal only, is refused by signoff's LVS and stands in
+`signoff/pending`), and each leaf to one row. Planted slips in the scripts
+(`tests/faults/reference_pads_loop.patch`, `tests/faults/rfin_pad_shorted.patch`)
+must fail LVS. In the macro's configuration every bench simulates the
+leaves' extracted netlists (capacitance only), joined by the drawn wires as
+lumped lines. Not drawn yet: Lload1 and stage 1's load top (no room in the
+present floorplan, `doc/notes/rf_path_top_cell.md`; the schematic gives stage
+1 stage 2's drawn load top), bus_damp's placement at stage 2's bus ends, the
+bias DACs, and the macro's top cell with its VCC joins and pins.
+`doc/datasheet/core_layout.png` shows the core and its leaves, and
+`doc/datasheet/rf_path_layout.png` the RF path.
 
 ![Drawn core: stage 1, Cc and stage 2, with the leaves](doc/datasheet/core_layout.png)
+
+![Drawn RF path: pads, networks, stubs and stage 2's load top round the core](doc/datasheet/rf_path_layout.png)
 
 ## Getting started
 
@@ -222,7 +243,7 @@ Run the tests:
 | `make model-figures` | the model's figures table, `model/invar_dband_figures.svh`, from the model bench's runs in `RUN` (default `build/signoff/invar_dband`) |
 | `make datasheet` | the datasheet's curves in `doc/datasheet/` from the sign-off run in `RUN`, labelled `LABEL` |
 | `make s2p` | a Touchstone file for each corner and range in `build/s2p/` |
-| `make mismatch` | the sigma of S21 at 140 GHz at fast_cold and slow_hot over 200 samples of another draw (seed 7), with its 95 % interval, in `build/mismatch/s21_sigma.txt`; `MISMATCH_SAMPLES=10` makes a short run |
+| `make mismatch` | the sigma of S21 at 140 GHz at each corner over 200 samples of another draw (seed 7), with its 95 % interval, in `build/mismatch/s21_sigma.txt`; `MISMATCH_SAMPLES=10` makes a short run, `MISMATCH_CORNERS` picks corners, `MISMATCH_JOBS` sets the cores |
 
 `make mismatch` takes the sigma that signoff prints for the s21_sigma row in
 the run's `spec/values.csv`, the sample standard deviation, and
@@ -309,6 +330,7 @@ ports, and `tests/invar_dband_tb.sv` is its self-checking testbench.
 | `tests/faults/lb2_decimal_slip.patch` | stage 2's Lb lines typed 50 um instead of 5 um | mu |
 | `tests/faults/dac_reference_copied.patch` | the DAC's reference diode sized as an output unit, which cuts both stages' bias to a third | s21_hg |
 | `tests/faults/reference_pads_loop.patch` (core configuration) | the loop that draws hbt_array's via pads runs over the mirror reference's column too | LVS of hbt_array |
+| `tests/faults/rfin_pad_shorted.patch` (core configuration) | the RFIN pad's feed drawn up to the core's in pin, over dc_block_in, so that the pad (grounded by the stub) lands on stage 1's input | LVS of rf_path |
 
 ## Open items
 
