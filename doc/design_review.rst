@@ -548,3 +548,99 @@ section on the drawn RF path, the review's findings 32 to 40, and the
 change's circuit, layout, benches and configuration, and ran DRC, LVS, pex
 and the core's rows, the two Lb sweep benches and the sp bench at tt, and
 scratch copies of the sp deck at slow_hot and fast_cold. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Both Lb sweep benches still carried the old Lb lines and load stubs,
+       so their post steps stopped and the ten stage-alone rows read "not
+       measured" behind their pending entries.
+     - fault
+     - Fixed: ``benches/lb_sweep_input.sp`` takes stage 1's 12 um Lb lines
+       and 90 um Lload1, ``benches/lb_sweep.sp`` stage 2's drawn out feed,
+       Lload2 in its three stretches and the de-Q resistor, and
+       ``tools/lb_sweep.tcl`` compares a stub drawn in stretches as their
+       sum (tests macro-6a and macro-6b).
+     - Rows stage1_alone_* and stage2_alone_*, judged again and in
+       ``signoff/pending`` with their new figures.
+   * - F2
+     - The de-Q resistor was drawn tapping Lload2 at 20.7 um from the tee
+       and 29.7 um before the load top, but the schematic hung it on
+       separate lines from t2 and top2; split at the drawn taps, S11 at
+       fast_cold read -9.81 dB.
+     - fault
+     - Fixed: Lload2 is three lumped lines between the taps, written to
+       wires.txt as load2_a, load2_b and load2_c, and the network was
+       retuned (``doc/notes/rf_path_drawn.md``).
+     - ``make layout`` (``tools/wires.tcl``, tests wires-12 to wires-14);
+       rows s11_hg and s11_margin.
+   * - F3
+     - vcc_branch's heads carry stage 2's 8.4 mA at 0.44 mA a contact and
+       0.6 mA a via, against the kit's 0.3 and 0.4 mA.
+     - fault
+     - Fixed: the rsil is 9 by 3 um (same squares): about 29 contacts a
+       head, 0.29 mA each, and 21 cuts a via level, 0.40 mA each. The
+       PCell's own limit of 0.11 mA a contact is not met.
+     - Row vcc_branch_resistance; no row judges current density.
+   * - F4
+     - The core's DC paths exceed the kit's current limits: each stage's
+       out through one TopVia1, the reference's current on a 0.4 um Metal2
+       lead and one Via1, single cuts at the ibias landing, and each
+       unit's CE-to-CB path.
+     - fault
+     - Open: a repair of the first three, drawn and run in a scratch copy,
+       moved S21 at tt 0.63 dB before a retune; the units' own paths need
+       the CE-CB node's budget reopened (``doc/notes/core_dc_paths.md``).
+     - ``signoff/pending`` (core_current_density).
+   * - F5
+     - The core's configuration failed DRC (Slt.c.M1 round the output
+       stub's via stack) and LVS (rf_pad), and neither was pending.
+     - fault
+     - Fixed for DRC: the plane's holes may stand up to half a pitch off
+       the grid on each side. rf_pad's LVS is a tool limit, pending with
+       its stand-ins.
+     - DRC of rf_path; ``signoff/pending`` (invar_dband_core:lvs:rf_pad).
+   * - R1
+     - The RF path is only partly drawn, and the pending list still said
+       none of it was.
+     - risk
+     - The macro_layout entry lists what is drawn and what is not (Lload1
+       and stage 1's load top, the bus_damp placement, the DACs, the top
+       cell's pins and VCC joins).
+     - ``signoff/pending``.
+   * - R2
+     - The new s21_yield row had no pending entry.
+     - risk
+     - Fixed: the entry gives the least sample and the count under 13 dB.
+     - Row s21_yield.
+   * - R3
+     - The noise figure at the ss_bcs crossing had 0.015 dB of margin.
+     - risk
+     - Open: the retune left 0.019 dB (8.981 dB); kept with nf_margin.
+     - ``signoff/pending`` (crossing_nf_ss_bcs).
+   * - R4
+     - Ground returns of the resonant plates through other rings, and the
+       couplings of the RFIN ground pad to the stub and of the de-Q feed
+       to Lload2, are not modelled.
+     - risk
+     - Not done: no run quantifies them yet.
+     - None.
+   * - N1 to N8
+     - The pad's capacitance in place (8.22 fF against 8.05 fF alone); a
+       weak load_top_resonance row; the load top's feeds as a star; the
+       narrow feeds' z0 without a derivation; the divider's rhigh under the
+       PCell's least length; rshunt in every bench; stale text; the new
+       draw order.
+     - note
+     - The narrow feeds' z0 is derived in ``doc/notes/line_width.md``; the
+       rhigh is 0.96 um long; the stale text was mended; the draw order was
+       read again (finding 38 above). The pad's 0.17 fF in place, the
+       resonance row and the star model are left as the review found them.
+     - ``make layout``; rows s21_sigma and s21_sigma_margin.

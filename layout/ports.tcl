@@ -104,23 +104,6 @@ proc gds_cells {path cells} {
     close $channel
 }
 
-# Paint single-cut vias in a grid over a box
-# A TopVia1 area of more than one cut would join its cuts, so each cut gets
-# its own landing of side land at a pitch.
-proc cuts {x1 y1 x2 y2 land pitch from to} {
-    set nx [expr {int(floor(($x2 - $x1 - $land) / $pitch + 1e-9)) + 1}]
-    set ny [expr {int(floor(($y2 - $y1 - $land) / $pitch + 1e-9)) + 1}]
-    set ox [expr {$x1 + ($x2 - $x1 - $land - ($nx - 1) * $pitch) / 2.0}]
-    set oy [expr {$y1 + ($y2 - $y1 - $land - ($ny - 1) * $pitch) / 2.0}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set x [expr {$ox + $i * $pitch}]
-            set y [expr {$oy + $j * $pitch}]
-            stack $x $y [expr {$x + $land}] [expr {$y + $land}] $from $to
-        }
-    }
-}
-
 # Draw everything, failing on any error
 # Magic itself exits with status 0 after a script error.
 set failed [catch {

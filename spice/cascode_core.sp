@@ -52,7 +52,7 @@ xbcbvia bcbv bcba lumped_l l=0.45p q=20
 * Lb, drawn as the bcb bus carried on outward from each end
 * TopMetal1 3 um wide to a fork bar, which feeds the two plates of that side's
 * base_cap 5.9 um above and below (an 8 um wide bar). With C_B's own feed this
-* is the base resonator's inductance; lb_len is 24 um in stage 1, with a
+* is the base resonator's inductance; lb_len is 12 um in stage 1, with a
 * damping resistor across each line at the level above, and 5 um in stage 2.
 xlbl bcb cbt gs lumped_line len={lb_len} z0=64 q=20
 xlbr bcbr cbtr gs lumped_line len={lb_len} z0=64 q=20

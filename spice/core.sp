@@ -6,7 +6,7 @@
 * lumped lines of their drawn lengths (build/layout/wires.txt).
 .subckt core in c1 out cbt1 cbt2 ibias1 ibias2 vss
 
-xs1 in c1 cbt1 ibias1 vss stage $ stage 1, Lb lines 36 um
+xs1 in c1 cbt1 ibias1 vss stage $ stage 1, Lb lines 12 um
 * Stage 1's two Lb damping resistors, each across an Lb line. The Lb line is
 * a plain net here as in the extraction, which has no inductance, so both
 * ends of each lie on cbt1. signoff's LVS drops a resistor shorted at both

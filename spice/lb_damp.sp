@@ -1,6 +1,6 @@
 * lb_damp, the damping resistor across one of stage 1's Lb lines
 
-* Across a 36 um Lb line it damps the base resonator's resonance near
+* Across an Lb line of stage 1 it damps the base resonator's resonance near
 * 300 GHz and costs little at 140 GHz, where the line's reactance is small
 * beside it.
 .subckt lb_damp a b vss

@@ -23,78 +23,83 @@ range for imaging or the low-power range for standby scanning.
 ## Results
 
 The table below is `build/signoff/invar_dband/spec/table.md` from
-`signoff run signoff/invar_dband.toml` on 2026-12-23, on a fresh clone of
-commit 3e92987, at the five corners of the specification. In every figure the
-drawn leaves are their extracted netlists, capacitance only, and every wire
-between them is a lumped line of its drawn length; the matching networks, the
-load stubs, the bias DACs and each stage's decoupling are schematic, so
-signoff labels the run "on the schematic". The run ended SIGNOFF OPEN: the
-rows not met stand in `signoff/pending` with their best figures and attempts.
-Both planted circuit faults were caught in that run, and the core
-configuration and the crossing configuration signed off (SIGNOFF PASS) on the
-same clone; the crossing configuration's noise figure at ss transistors with
-bcs passives reads 8.997 dB, 0.003 dB inside its limit. The two rows of the
-model on its committed figures table were judged in that run against the
-table of an earlier circuit (commit a440129); the table was then regenerated
-from this run (`make model-figures`), and `signoff sim
+`signoff run signoff/invar_dband.toml` on 2026-12-24, on a fresh clone of
+commit ab5eefd, at the five corners of the specification. In every figure the
+drawn leaves of the core and of the RF path (pads, DC blocks, stage 2's load
+top, dividers, mirror decouplings, bus damping, de-Q resistor) are their
+extracted netlists, capacitance only, and every drawn line and wire between
+them is a lumped line of its drawn length; Lload1, stage 1's load top (given
+stage 2's drawn one) and the bias DACs are schematic, so signoff labels the
+run "on the schematic". The run ended SIGNOFF OPEN: the rows not met stand in
+`signoff/pending` with their best figures and attempts. The DAC fault was
+caught in that run; the Lb slip no longer is (mu holds 1.005 with stage 2's
+Lb lines at 50 um), and stands in `signoff/pending` as a listed miss. The
+core configuration ended SIGNOFF OPEN (only rf_pad's LVS, a tool limit, is
+open; its LVS fault caught) and the crossing configuration SIGNOFF PASS on
+the same clone; the crossing configuration's noise figure at ss transistors
+with bcs passives reads 8.981 dB, 0.019 dB inside its limit. The two rows of
+the model on its committed figures table were judged in that run against the
+table of the circuit before the RF path was drawn (commit 3e92987); the table
+was then regenerated from this run (`make model-figures`), and `signoff sim
 signoff/invar_dband.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
---at hg=0,1 --samples 0` on it reads 0.0596 dB of S21 and 0.0038 dB of
-noise figure at worst, the same as the model's rows against the transistors.
+--at hg=0,1 --samples 0` on it reads 0.185 dB of S21 and 0.0041 dB of noise
+figure at worst, the same as the model's rows against the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.829 | dB | tt hg=1 | 22.829 | 22.829 | met on the schematic |
-| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.375 | dB | slow_hot hg=1 | 13.375 | 31.007 | met on the schematic |
-| S21 at 140 GHz, high-gain range | at least 13 | 13.41 | dB | slow_hot hg=1 | 13.41 | 31.025 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.9204 | dB | slow_hot hg=1 | 4.352 | 8.9204 | met on the schematic |
-| S11 at 140 GHz, high-gain range | at most -8 | -10.011 | dB | fast_cold hg=1 | -13.463 | -10.011 | met on the schematic |
-| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
-| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | tt hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
-| S21 at 140 GHz, low-power range | at least 9 | 10.791 | dB | slow_hot hg=0 | 10.791 | 28.129 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.39569 | dB | fast_cold hg=1, sigma of 40 samples | 0.21141 | 0.39569 | met on the schematic |
-| DC power, high-gain range, typical corner, from transient | at most 42 | 36.2 | mW | tt hg=1 | 36.2 | 36.2 | met on the schematic |
-| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.73551 | % | slow_hot hg=1 | 0 | 0.73551 | met on the schematic |
-| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.05964 | dB | fast_cold hg=0 | 0.003383 | 0.05964 | met on the schematic |
-| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.1372 | dB | tt hg=1 | 6.1372 | 6.1372 | met on the schematic (stretch) |
-| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -22.98 | dBm | tt hg=1 | -22.98 | -22.98 | missed on the schematic (stretch) |
-| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 7.423 | % | slow_cold hg=0 | 4.1442 | 7.423 | met on the schematic |
-| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.001057 | % | fast_cold hg=0 lb_scale=1.2 | 0.001043 | 0.001057 | met on the schematic |
-| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0731 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0731 | 1.1701 | missed on the schematic |
-| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.207 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.207 | 2.5957 | met on the schematic |
-| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 8.2048 | dB | fast_cold hg=1 | 6.6929 | 8.2048 | missed on the schematic (stretch) |
-| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.004 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.004 | 1.004 | met on the schematic |
-| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0042 |  | tt gnd_scale=2 hg=0 lb_scale=0.8 | 1.0042 | 1.0042 | met on the schematic |
-| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.003761 | dB | slow_hot hg=1 | 0.000699 | 0.003761 | met on the schematic |
-| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.10281 | dB | tt hg=0 | 0.002066 | 0.10281 | met on the schematic |
-| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.006498 | dB | slow_hot hg=1 | 0.001131 | 0.006498 | met on the schematic |
-| Stage 2 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.36861 |  | fast_cold hg=1 | -0.36861 | 1.0409 | missed on the schematic |
-| Stage 2 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.84248 |  | fast_cold hg=1 | 0.84248 | 1.0571 | missed on the schematic |
-| Stage 2 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.36892 |  | fast_cold hg=1 | -0.36892 | 1.0409 | missed on the schematic |
-| Stage 2 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.36956 |  | fast_cold hg=1 | -0.36956 | 1.0409 | missed on the schematic |
-| Stage 2 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.75158 |  | fast_cold hg=1 | 0.75158 | 1.0571 | missed on the schematic |
-| Stage 1 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.76937 |  | fast_cold hg=1 | 0.76937 | 1.0316 | missed on the schematic |
-| Stage 1 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.13204 |  | fast_cold hg=1 | 0.13204 | 1.0617 | missed on the schematic |
-| Stage 1 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.18039 |  | fast_cold hg=1 | 0.18039 | 1.0316 | missed on the schematic |
-| Stage 1 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.66581 |  | fast_cold hg=1 | 0.66581 | 1.0315 | missed on the schematic |
-| Stage 1 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.22994 |  | fast_cold hg=1 | 0.22994 | 1.0616 | missed on the schematic |
-| S21 at 140 GHz, high-gain range, 1 dB over the specification's limit | at least 14 | 13.41 | dB | slow_hot hg=1 | 13.41 | 31.025 | missed on the schematic |
-| S21 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at least 13 | 13.309 | dB | slow_hot gnd_scale=1 hg=1 lb_scale=0.8 | 13.309 | 31.392 | met on the schematic |
-| S11 at 140 GHz, high-gain range, 2 dB under the specification's limit | at most -10 | -10.011 | dB | fast_cold hg=1 | -13.463 | -10.011 | met on the schematic |
-| S11 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at most -8 | -9.5184 | dB | fast_cold gnd_scale=1 hg=1 lb_scale=1.2 | -13.642 | -9.5184 | met on the schematic |
-| Noise figure at 140 GHz, high-gain range, 0.5 dB under the specification's limit | at most 8.5 | 8.9204 | dB | slow_hot hg=1 | 4.352 | 8.9204 | missed on the schematic |
-| S21 at 140 GHz, low-power range, 1.5 dB over the specification's limit | at least 10.5 | 10.791 | dB | slow_hot hg=0 | 10.791 | 28.129 | met on the schematic |
-| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, 0.1 dB under the specification's limit | at most 0.3 | 0.39569 | dB | fast_cold hg=1, sigma of 40 samples | 0.21141 | 0.39569 | missed on the schematic |
-| Change of S21 at 140 GHz from 1.9 to 2.1 V, high-gain range, at each corner's process and temperature | at most 0.2 | 0.66842 | dB | slow_hot hg=1 | 0.1618 | 0.66842 | missed on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient, typical corner | at least 13 | 22.931 | dB | tt hg=1 | 22.931 | 22.931 | met on the schematic |
+| Tone gain at 140 GHz, high-gain range, whole macro in transient | at least 13 | 13.606 | dB | slow_hot hg=1 | 13.606 | 30.784 | met on the schematic |
+| S21 at 140 GHz, high-gain range | at least 13 | 13.642 | dB | slow_hot hg=1 | 13.642 | 30.799 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, from .noise | at most 9 | 8.8954 | dB | slow_hot hg=1 | 4.292 | 8.8954 | met on the schematic |
+| S11 at 140 GHz, high-gain range | at most -8 | -10.854 | dB | fast_cold hg=1 | -16.236 | -10.854 | met on the schematic |
+| Least mu from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0051 |  | fast_cold hg=0 lb_scale=0.8 | 1.0051 | 1.0051 | met on the schematic |
+| Least mu-prime from 1 to 300 GHz, both ranges, Lb at plus or minus 20% | at least 1 | 1.0045 |  | tt hg=0 lb_scale=0.8 | 1.0045 | 1.0045 | met on the schematic |
+| S21 at 140 GHz, low-power range | at least 9 | 11.095 | dB | slow_hot hg=0 | 11.095 | 28.126 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, no trim | at most 0.4 | 0.29003 | dB | fast_cold hg=1, sigma of 40 samples | 0.22676 | 0.29003 | met on the schematic |
+| DC power, high-gain range, typical corner, from transient | at most 42 | 36.201 | mW | tt hg=1 | 36.201 | 36.201 | met on the schematic |
+| Supply-current ripple after power-up, peak to peak over mean: the bias loops settle without oscillation | at most 1 | 0.73505 | % | slow_hot hg=1 | 0 | 0.73505 | met on the schematic |
+| Model S21 at 140 GHz against the transistors, magnitude of the difference | at most 0.5 | 0.185 | dB | fast_cold hg=0 | 0.007378 | 0.185 | met on the schematic |
+| Stretch: noise figure at 140 GHz, typical corner | at most 7.5 | 6.119 | dB | tt hg=1 | 6.119 | 6.119 | met on the schematic (stretch) |
+| Stretch: input 1 dB compression at 140 GHz, from transient, typical corner | at least -22 | -24.303 | dBm | tt hg=1 | -24.303 | -24.303 | missed on the schematic (stretch) |
 | Stage 1 DAC (5 units), output current in the high-gain range, 1.5 mA within 5 % | at least 1.425, at most 1.575 | 1.5061 | mA | fast_hot hg=0 | 1.5005 | 1.5061 | met on the schematic |
 | Stage 2 DAC (7 units), output current in the high-gain range, 2.1 mA within 5 % | at least 1.995, at most 2.205 | 2.108 | mA | fast_hot hg=0 | 2.0996 | 2.108 | met on the schematic |
 | Stage 1 DAC, low-power over high-gain output current, half within 5 points | at least 45, at most 55 | 50.036 | % | slow_hot hg=0 | 50.017 | 50.036 | met on the schematic |
 | Stage 2 DAC, low-power over high-gain output current, half within 5 points | at least 45, at most 55 | 50.055 | % | slow_hot hg=0 | 50.022 | 50.055 | met on the schematic |
 | Stage 1 DAC, output PMOS source-drain voltage over its vdsat, high-gain range | at least 0.2 | 0.62078 | V | slow_hot hg=0 | 0.62078 | 0.91439 | met on the schematic |
 | Stage 2 DAC, output PMOS source-drain voltage over its vdsat, high-gain range | at least 0.2 | 0.53194 | V | slow_hot hg=0 | 0.53194 | 0.86408 | met on the schematic |
-| Stage 1 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.60452 | us | slow_hot hg=0 | 0.011414 | 0.60452 | met on the schematic |
-| Stage 2 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.84936 | us | slow_hot hg=0 | 0.017194 | 0.84936 | met on the schematic |
+| Stage 1 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.60359 | us | slow_hot hg=0 | 0.011632 | 0.60359 | met on the schematic |
+| Stage 2 DAC, output current within 1 % of its settled value after a RANGE edge, both directions | at most 10 | 0.84871 | us | slow_hot hg=0 | 0.017391 | 0.84871 | met on the schematic |
 | Least IREF pin voltage, both pins, both ranges | at least 0.8 | 0.82249 | V | slow_cold hg=0 | 0.82249 | 1.1922 | met on the schematic |
 | Greatest IREF pin voltage, both pins, both ranges | at most 1.2 | 1.1967 | V | fast_hot hg=0 | 0.82688 | 1.1967 | met on the schematic |
+| RF voltage at the top of Lload1 over the one at the top of Lload2, worst from 130 to 150 GHz | at most 10 | 8.0149 | % | slow_cold hg=0 | 5.7721 | 8.0149 | met on the schematic |
+| RF ring-down 1 ns after a current kick at each CB base and at stage 2's base, fast_cold, Lb at 1.2 times nominal | at most 1 | 0.0009698 | % | fast_cold hg=0 lb_scale=1.2 | 0.0009475 | 0.0009698 | met on the schematic |
+| Least mu where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.0812 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.0812 | 1.1409 | missed on the schematic |
+| Least mu-prime where \|S21\| is 0 dB or more, both ranges, Lb at plus or minus 20%, ground return as drawn and doubled | at least 1.1 | 1.3049 |  | fast_cold gnd_scale=2 hg=1 lb_scale=1.2 | 1.3049 | 2.5955 | met on the schematic |
+| Stretch: spread of S21 from 130 to 150 GHz, high-gain range | at most 3 | 7.6424 | dB | slow_hot hg=1 | 5.8617 | 7.6424 | missed on the schematic (stretch) |
+| Least mu from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0051 |  | fast_cold gnd_scale=2 hg=0 lb_scale=0.8 | 1.0051 | 1.0051 | met on the schematic |
+| Least mu-prime from 1 to 300 GHz, ground return doubled, both ranges, Lb at plus or minus 20% | at least 1 | 1.0045 |  | tt gnd_scale=2 hg=0 lb_scale=0.8 | 1.0045 | 1.0045 | met on the schematic |
+| Model noise figure at 140 GHz against the transistors' .noise, magnitude of the difference, both ranges | at most 0.1 | 0.004054 | dB | slow_hot hg=1 | 0.000536 | 0.004054 | met on the schematic |
+| S21 at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.5 | 0.29572 | dB | slow_cold hg=0 | 0.038919 | 0.29572 | met on the schematic |
+| Noise figure at 140 GHz of the model on its committed figures table against the transistors, both ranges | at most 0.1 | 0.057733 | dB | fast_cold hg=1 | 0.00222 | 0.057733 | met on the schematic |
+| Stage 2 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.50449 |  | fast_cold hg=1 | -0.50449 | 1.0432 | missed on the schematic |
+| Stage 2 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.86009 |  | fast_cold hg=1 | 0.86009 | 1.0612 | missed on the schematic |
+| Stage 2 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.5047 |  | fast_cold hg=1 | -0.5047 | 1.0472 | missed on the schematic |
+| Stage 2 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | -0.50512 |  | fast_cold hg=1 | -0.50512 | 1.0432 | missed on the schematic |
+| Stage 2 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | 0.8137 |  | fast_cold hg=1 | 0.8137 | 1.0612 | missed on the schematic |
+| Stage 1 alone at its nominal Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.8482 |  | fast_cold hg=1 | 0.8482 | 1.0394 | missed on the schematic |
+| Stage 1 alone at its nominal Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.23982 |  | fast_cold hg=1 | -0.23982 | 1.0617 | missed on the schematic |
+| Stage 1 alone at 1.2 times its Lb, lesser of mu and mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.25564 |  | fast_cold hg=1 | -0.25564 | 1.0394 | missed on the schematic |
+| Stage 1 alone at 1.6 times its Lb, least mu from 1 to 300 GHz, both ranges | at least 1 | 0.79068 |  | fast_cold hg=1 | 0.79068 | 1.0394 | missed on the schematic |
+| Stage 1 alone at 1.6 times its Lb, least mu-prime from 1 to 300 GHz, both ranges | at least 1 | -0.22277 |  | fast_cold hg=1 | -0.22277 | 1.0617 | missed on the schematic |
+| S21 at 140 GHz, high-gain range, 1 dB over the specification's limit | at least 14 | 13.642 | dB | slow_hot hg=1 | 13.642 | 30.799 | missed on the schematic |
+| S21 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at least 13 | 13.574 | dB | slow_hot gnd_scale=1 hg=1 lb_scale=0.8 | 13.574 | 31.02 | met on the schematic |
+| S11 at 140 GHz, high-gain range, 2 dB under the specification's limit | at most -10 | -10.854 | dB | fast_cold hg=1 | -16.236 | -10.854 | met on the schematic |
+| S11 at 140 GHz, high-gain range, Lb at 0.8 and 1.2 times | at most -8 | -10.667 | dB | fast_cold gnd_scale=1 hg=1 lb_scale=1.2 | -16.306 | -10.667 | met on the schematic |
+| Noise figure at 140 GHz, high-gain range, 0.5 dB under the specification's limit | at most 8.5 | 8.8954 | dB | slow_hot hg=1 | 4.292 | 8.8954 | missed on the schematic |
+| S21 at 140 GHz, low-power range, 1.5 dB over the specification's limit | at least 10.5 | 11.095 | dB | slow_hot hg=0 | 11.095 | 28.126 | met on the schematic |
+| Standard deviation of S21 at 140 GHz, high-gain range, fixed-seed mismatch, 0.1 dB under the specification's limit | at most 0.3 | 0.29003 | dB | fast_cold hg=1, sigma of 40 samples | 0.22676 | 0.29003 | met on the schematic |
+| S21 at 140 GHz, high-gain range, on every one of the fixed-seed mismatch samples | at least 13 | 12.735 | dB | slow_hot hg=1 sample 27 | 12.735 | 31.06 | missed on the schematic |
+| Change of S21 at 140 GHz from 1.9 to 2.1 V, high-gain range, at each corner's process and temperature | at most 0.2 | 0.67977 | dB | slow_hot hg=1 | 0.19514 | 0.67977 | missed on the schematic |
 
 The same run's power bench gives the bias points below in the high-gain range
 (volts; the collector-emitter voltage of the first CE and CB unit of stage 1,
@@ -102,11 +107,11 @@ the DAC output that feeds the mirror reference, and the IREF1 pin).
 
 | Corner | VCE of CE | VCE of CB | DAC output | IREF1 pin | Power (mW) |
 |---|---|---|---|---|---|
-| tt | 0.994 | 0.924 | 0.973 | 1.002 | 36.2 |
-| slow_cold | 0.838 | 0.980 | 1.036 | 0.822 | 34.0 |
-| slow_hot | 0.908 | 0.903 | 0.989 | 0.877 | 33.8 |
-| fast_cold | 1.080 | 0.944 | 0.973 | 1.138 | 38.6 |
-| fast_hot | 1.157 | 0.861 | 0.901 | 1.192 | 38.9 |
+| tt | 0.995 | 0.926 | 0.973 | 1.002 | 36.2 |
+| slow_cold | 0.838 | 0.981 | 1.036 | 0.822 | 34.0 |
+| slow_hot | 0.908 | 0.906 | 0.989 | 0.877 | 33.8 |
+| fast_cold | 1.081 | 0.946 | 0.973 | 1.138 | 38.6 |
+| fast_hot | 1.158 | 0.864 | 0.901 | 1.192 | 38.9 |
 
 The CB-base divider sits at 0.98 of VCC, so at 1.9 V the CE and the CB share
 the stack (about 0.9 V each at slow_hot), and stage 2 runs at 2.1 mA a unit
@@ -115,18 +120,20 @@ against stage 1's 1.5 mA (`bias_dac` with `units` 7 and 5). The margin targets
 1.9 to 2.1 V, each stage stable alone) are project rows; those still unmet are
 in `signoff/pending` with the attempts, and `doc/notes/margin_front.md` gives
 the fronts that bound them. Neither stage is stable alone at fast_cold
-(stage 1: mu 0.769, mu-prime 0.132; stage 2: mu -0.369, mu-prime 0.842),
+(stage 1: mu 0.848, mu-prime -0.240; stage 2: mu -0.504, mu-prime 0.860),
 while the macro is.
 
-`make mismatch` on the same fresh clone of commit 3e92987 (200 samples of
-seed 7, drawn leaves extracted) reads a sigma of S21 of 0.289 dB at
-fast_cold (95 % interval 0.263 to 0.320 dB) and 0.215 dB at slow_hot (0.195
-to 0.238 dB), against the 0.396 and 0.245 dB of the s21_sigma row's 40
-samples.
+`make mismatch MISMATCH_JOBS=8` on the same fresh clone of commit ab5eefd
+(200 samples of seed 7 at each corner, drawn leaves extracted) reads a sigma
+of S21 of 0.239 dB at fast_cold (95 % interval 0.218 to 0.265 dB) and 0.248
+dB at slow_hot (0.226 to 0.275 dB), against the 0.290 and 0.270 dB of the
+s21_sigma row's 40 samples; 3 of its 200 samples at slow_hot read under 13 dB
+(least 12.92 dB). The datasheet gives every corner.
 
 `doc/crossings.md` gives copies of the sign-off run's decks with the npn13G2
 junction capacitances 2 % up and down and with the kit's excess phase on, at
-the five corners, on the fresh clone of commit 3e92987. With the
+the five corners, on the fresh clone of commit 3e92987, before the RF path
+was drawn; they were not rerun on the present circuit. With the
 capacitances 2 % up, S21 at slow_hot reads 12.92 dB (12.83 dB at 0.8 times
 Lb) and the noise figure 9.02 dB, both past the specification's limits; they
 stand in `signoff/pending` (s21_margin, nf_margin). With the excess phase on,
@@ -335,10 +342,14 @@ ports, and `tests/invar_dband_tb.sv` is its self-checking testbench.
 ## Open items
 
 `signoff/pending` lists every row not met yet with its best figure, and every
-part of the specification not built yet: the parts of the macro outside the
-drawn core, the in-band mu margin, each stage alone at fast_cold, the
-margin targets not reached, and the runs outside CI that miss: the junction
-capacitances 2 % up at slow_hot and the excess phase on at fast_cold.
+part of the specification not built yet: the parts of the RF path not drawn
+yet (Lload1 and stage 1's load top, bus_damp's placement, the bias DACs, the
+macro's top cell), the core's current densities, the in-band mu margin, each
+stage alone at fast_cold, the margin targets not reached, the mismatch
+sample under 13 dB, the planted Lb slip that the mu row no longer catches,
+rf_pad's LVS (a tool limit), and the runs outside CI that miss: the junction
+capacitances 2 % up at slow_hot and the excess phase on at fast_cold (runs
+of the circuit before the RF path was drawn).
 `doc/crossings.md` gives the runs at the crossings of the corners, and
 `signoff/invar_dband_crossings.toml` holds the specification's S-parameter,
 noise and stability rows at those four crossings in CI.

@@ -10,14 +10,18 @@ biased by its own emitter-degenerated npn13G2 mirror, fed by an sg13_hv current
 DAC, and the RANGE pin selects the high-gain range for imaging or the
 low-power range for standby scanning. Input and output are matched to 50 ohm.
 
-Every figure in this datasheet is from the sign-off run of commit 3e92987
-on a fresh clone (`signoff run signoff/invar_dband.toml`, 2026-12-23),
-unless a figure names another run. In that run the drawn leaves of the core (each stage's HBT row,
-emitter networks, base capacitors, mirror and Lb damping, and the coupling
-capacitor) are their extracted netlists, capacitance only, and every wire
-between them is a lumped line of its drawn length. The matching networks, load stubs, bias
-DACs and decoupling are schematic, so signoff labels these figures "on the
-schematic". No figure here is from a fully extracted macro.
+Every figure in this datasheet is from the sign-off run of commit ab5eefd
+on a fresh clone (`signoff run signoff/invar_dband.toml`, 2026-12-24),
+unless a figure names another run. In that run the drawn leaves of the core
+(each stage's HBT row, emitter networks, base capacitors, mirror and Lb
+damping, and the coupling capacitor) and of the RF path (both pads, both DC
+blocks, the load top's decoupling, resonant plates and VCC branch, the
+CB-base dividers, the mirror node decouplings, the bus damping and the de-Q
+resistor) are their extracted netlists, capacitance only, and every drawn
+line and wire is a lumped line of its drawn length. Lload1, stage 1's load
+top (modelled as stage 2's drawn one) and the bias DACs are schematic, so
+signoff labels these figures "on the schematic". No figure here is from a
+fully extracted macro.
 
 ## Block diagram
 
@@ -35,8 +39,9 @@ schematic". No figure here is from a fully extracted macro.
 
 Section 1 (`spice/input_stage.sp`) runs from RFIN to stage 2's base: the input
 network, stage 1 with its DAC, the load stub Lload1 and the coupling capacitor
-Cc. Section 2 (`spice/output_stage.sp`) is stage 2 with its DAC, the load stub
-Lload2 with its 3.2 kohm de-Q resistor, and the output network. The
+Cc. Section 2 (`spice/output_stage.sp`) is stage 2 with its DAC, its drawn
+out feed, the load stub Lload2 with its 3.2 kohm de-Q resistor, and the
+output network. The
 real-number model cascades the two sections.
 
 ## Pins
@@ -75,34 +80,34 @@ and 85 C).
 
 | Parameter | Limit |
 |---|---|
-| RF input power at 140 GHz, continuous | -34 dBm |
+| RF input power at 140 GHz, continuous | -35 dBm |
 | Supply voltage VCC | 2.1 V |
 
 Above the input rating, the common-base units of stage 2 swing past the kit
-model's vce_max of 1.6 V at fast_cold; the rating keeps at least 3 dB under
-the lowest level where they do. The p1db bench's search steps the input towards
-the 1 dB point, and ngspice reports each npn13G2 that passes vce_max in a
-step. The figures are from `signoff sim signoff/invar_dband.toml p1db
---corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --at hg=1` in a
-working copy whose circuit and p1db bench are those of commit 3e92987, in the
-high-gain range; at tt it gives the sign-off run's -22.98 dBm. The search's
+model's vce_max of 1.6 V at fast_cold; the rating keeps 3 dB under the
+highest level where none does in the bench's steps. The p1db bench's search
+steps the input towards the 1 dB point, and ngspice reports each npn13G2
+that passes vce_max in a step. The figures are from `signoff sim
+signoff/invar_dband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+--samples 0 --at hg=1` on the fresh clone of commit ab5eefd, in the
+high-gain range; at tt it gives the sign-off run's -24.30 dBm. The search's
 steps are uneven, so the level where vce_max is first passed lies between the
-last two columns. At fast_cold the search's steps after -40 dBm were -28 and
--30.8 dBm, both past vce_max, so single steps of a scratch copy of its deck were run at -35 to -30.5 dBm: up
-to -31 dBm no unit passes vce_max, and at -30.9 dBm three of stage 2's four
-CB units do.
+last two columns. At fast_cold stage 2's four CB units pass vce_max at
+-30.6 dBm and none does at -32.1 dBm, so the rating is -35 dBm (-34 dBm on
+the circuit before the RF path was drawn, where single steps placed the
+threshold at -30.9 dBm).
 
 | Corner | Input 1 dB compression (dBm) | Highest step inside vce_max (dBm) | Lowest step past vce_max (dBm) |
 |---|---|---|---|
-| tt | -23.0 | -22.3 | -19.1 |
-| slow_cold | -18.5 | -18.5 | -16 |
-| slow_hot | -15.9 | -15 | none up to -15 |
-| fast_cold | -29.6 | -31 (scratch steps) | -30.9 (scratch steps) |
-| fast_hot | -27.8 | -27 | none up to -27 |
+| tt | -24.3 | -23.3 | -20.2 |
+| slow_cold | -20.0 | -28 | -20.1 |
+| slow_hot | -17.4 | -17 | none up to -17 |
+| fast_cold | -30.6 | -32.1 | -30.6 |
+| fast_hot | -28.8 | -28 | none up to -28 |
 
-At tt and slow_cold the CB units leave their safe area less than 4 dB above
-the compression point, and at fast_cold at or below it, so the compression
-point is not a safe input level. No run above the operating supply range was made, so 2.1 V
+At tt the CB units leave their safe area about 4 dB above the compression
+point, and at slow_cold and fast_cold at it, so the compression point is not
+a safe input level. No run above the operating supply range was made, so 2.1 V
 is also the supply's limit. Only the high-gain range was run with large
 signals.
 
@@ -131,23 +136,23 @@ bench's transient.
 
 | Corner | RANGE | S21 (dB) | NF (dB) | S11 (dB) | S22 (dB) | in-band mu | in-band mu-prime | Power (mW) | Model S21 error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 (high gain) | 22.86 | 6.14 | -13.24 | -11.74 | 1.096 | 1.504 | 36.2 | 0.041 |
-| tt | 0 (low power) | 20.11 | 6.28 | -15.46 | -11.20 | 1.116 | 1.652 | 18.5 | 0.058 |
-| slow_cold | 1 (high gain) | 18.63 | 6.51 | -12.88 | -11.43 | 1.102 | 1.696 | 34.0 | 0.019 |
-| slow_cold | 0 (low power) | 16.46 | 6.55 | -14.94 | -11.27 | 1.121 | 1.874 | 17.3 | 0.003 |
-| slow_hot | 1 (high gain) | 13.41 | 8.92 | -13.46 | -11.02 | 1.128 | 2.171 | 33.8 | 0.033 |
-| slow_hot | 0 (low power) | 10.79 | 9.22 | -16.63 | -11.19 | 1.170 | 2.540 | 17.3 | 0.012 |
-| fast_cold | 1 (high gain) | 31.02 | 4.35 | -10.01 | -8.04 | 1.074 | 1.216 | 38.6 | 0.044 |
-| fast_cold | 0 (low power) | 28.13 | 4.48 | -10.08 | -7.00 | 1.092 | 1.296 | 19.8 | 0.060 |
-| fast_hot | 1 (high gain) | 27.34 | 5.92 | -12.25 | -9.23 | 1.092 | 1.349 | 38.9 | 0.030 |
-| fast_hot | 0 (low power) | 23.85 | 6.21 | -13.07 | -8.09 | 1.107 | 1.490 | 20.0 | 0.009 |
+| tt | 1 (high gain) | 22.96 | 6.12 | -15.24 | -17.13 | 1.086 | 1.615 | 36.2 | 0.016 |
+| tt | 0 (low power) | 20.28 | 6.27 | -17.92 | -16.28 | 1.100 | 1.782 | 18.5 | 0.038 |
+| slow_cold | 1 (high gain) | 18.87 | 6.51 | -15.86 | -14.08 | 1.089 | 1.799 | 34.0 | 0.044 |
+| slow_cold | 0 (low power) | 16.75 | 6.56 | -18.94 | -14.42 | 1.105 | 1.986 | 17.3 | 0.054 |
+| slow_hot | 1 (high gain) | 13.64 | 8.90 | -16.24 | -12.16 | 1.105 | 2.213 | 33.8 | 0.007 |
+| slow_hot | 0 (low power) | 11.10 | 9.20 | -21.13 | -13.14 | 1.139 | 2.549 | 17.3 | 0.024 |
+| fast_cold | 1 (high gain) | 30.80 | 4.29 | -10.85 | -10.71 | 1.085 | 1.337 | 38.6 | 0.167 |
+| fast_cold | 0 (low power) | 28.13 | 4.42 | -11.06 | -9.18 | 1.091 | 1.398 | 19.8 | 0.185 |
+| fast_hot | 1 (high gain) | 27.11 | 5.87 | -13.16 | -12.54 | 1.089 | 1.483 | 38.9 | 0.084 |
+| fast_hot | 0 (low power) | 23.82 | 6.15 | -14.12 | -10.73 | 1.103 | 1.619 | 20.0 | 0.108 |
 
 The table is printed by `tools/datasheet_table.tcl` from the run's folders.
 
 S21, S11, S22 and the in-band mu and mu-prime are from the sp bench, at the
 nominal Lb. The in-band figures are the least over the points from 1 to
 300 GHz where |S21| is 0 dB or more. Below that band the stubs hold mu and
-mu-prime at 1.004 at every corner, and mu and mu-prime from 1 to 300 GHz stay
+mu-prime at 1.004 to 1.005 at every corner, and mu and mu-prime from 1 to 300 GHz stay
 above 1 in both ranges with Lb at plus or minus 20 %. The noise figure is
 from the noise bench's `.noise` in the high-gain range, and from the model
 bench's `.noise` of the whole macro in the low-power range, where the noise
@@ -155,30 +160,48 @@ bench does not run. The power
 is from the power bench. The last column is the real-number model's S21 at
 140 GHz against the transistors' (the specification allows 0.5 dB).
 
-Over the 40 fixed-seed mismatch samples of the sign-off run, the standard
-deviation of S21 at 140 GHz in the high-gain range is 0.211 dB at tt,
-0.238 dB at slow_cold, 0.245 dB at slow_hot, 0.396 dB at fast_cold and
-0.292 dB at fast_hot (the specification allows 0.4 dB).
+### Mismatch
 
-`make mismatch` draws 200 other samples (seed 7, none shared with those 40)
-at fast_cold and slow_hot. Run on the same fresh clone of commit 3e92987 on
-2026-12-23 with the drawn leaves extracted, it reads:
+S21 at 140 GHz in the high-gain range over the 40 fixed-seed mismatch
+samples of the sign-off run (the s21_sigma and s21_yield rows), at each
+corner (the specification allows a sigma of 0.4 dB, and the project's
+s21_yield row asks 13 dB of every sample):
 
-| Corner | Samples | sigma of S21 (dB) | 95 % interval (dB) |
-|---|---|---|---|
-| fast_cold | 200 | 0.289 | 0.263 to 0.320 |
-| slow_hot | 200 | 0.215 | 0.195 to 0.238 |
+| Corner | Samples | Mean (dB) | sigma (dB) | Least (dB) | Under 13 dB |
+|---|---|---|---|---|---|
+| tt | 40 | 22.82 | 0.250 | 21.97 | 0 |
+| slow_cold | 40 | 18.75 | 0.283 | 18.02 | 0 |
+| slow_hot | 40 | 13.50 | 0.270 | 12.73 | 1 |
+| fast_cold | 40 | 30.55 | 0.290 | 29.90 | 0 |
+| fast_hot | 40 | 26.90 | 0.227 | 26.27 | 0 |
+
+`make mismatch MISMATCH_JOBS=8` draws 200 other samples at each corner (seed
+7, none shared with those 40). Run on the same fresh clone of commit ab5eefd
+on 2026-12-24 with the drawn leaves extracted, it reads:
+
+| Corner | Samples | Mean (dB) | sigma (dB) | 95 % interval of sigma (dB) | Least (dB) | Under 13 dB |
+|---|---|---|---|---|---|---|
+| tt | 200 | 22.85 | 0.237 | 0.216 to 0.263 | 22.20 | 0 |
+| slow_cold | 200 | 18.75 | 0.242 | 0.220 to 0.268 | 18.17 | 0 |
+| slow_hot | 200 | 13.51 | 0.248 | 0.226 to 0.275 | 12.92 | 3 |
+| fast_cold | 200 | 30.68 | 0.239 | 0.218 to 0.265 | 29.88 | 0 |
+| fast_hot | 200 | 27.00 | 0.229 | 0.209 to 0.254 | 26.44 | 0 |
 
 The interval is the chi-square interval of a standard deviation with 199
-degrees of freedom. The 40-sample figure at fast_cold, 0.396 dB, lies above
-this interval: the 40 samples are one draw, and this run was not used to tune
-the circuit.
+degrees of freedom (`build/mismatch/s21_sigma.txt`); the means, least samples
+and counts are read from the same run's per-sample values. The design's
+margin on sigma is the 200-sample figure: 0.239 dB at fast_cold, against
+0.289 dB before the RF path was drawn (commit 3e92987), where the 40 samples
+read 0.396 dB. Nearly all of the spread comes from the npn13G2's area
+mismatch (`doc/notes/rf_path_drawn.md`). At slow_hot the nominal 13.64 dB
+sits about 2.5 sigma over 13 dB, so about 1 % of parts fall under it there.
 
 ## Curves
 
 Each plot is drawn from that run by `make datasheet RUN=FOLDER LAYOUT=FOLDER
-LABEL="signoff run of commit 3e92987 on a fresh clone, 2026-12-23"`, with the run's folder
-and the layout that it simulated, and carries that label in its title.
+LABEL="signoff run of commit ab5eefd on a fresh clone, 2026-12-24"`, with the
+run's folder and the layout that it simulated, and carries that label in its
+title. The drawn RF path is rendered by `make layout`.
 
 ![S21, S11 and S22 from 100 to 180 GHz](datasheet/s_params.png)
 
@@ -193,6 +216,8 @@ Stage 1 alone has its own sweep, in `doc/lb_sweep.md`.
 ![S21 over the mismatch samples](datasheet/s21_mismatch.png)
 
 ![The drawn core](datasheet/core_layout.png)
+
+![The drawn RF path](datasheet/rf_path_layout.png)
 
 ## Real-number model
 
@@ -244,22 +269,32 @@ S-parameters from 1 to 300 GHz at each corner in each range.
 
 ## Known limits
 
-- In-band stability margin: where |S21| is 0 dB or more, mu reads 1.073
-  near 103 GHz at fast_cold with Lb at 1.2 times and the ground returns
-  doubled, against the project's own 1.1. mu and mu-prime from 1 to 300 GHz stay above 1 at every
+- In-band stability margin: where |S21| is 0 dB or more, mu reads 1.081
+  at fast_cold with Lb at 1.2 times and the ground returns doubled, against
+  the project's own 1.1. mu and mu-prime from 1 to 300 GHz stay above 1 at every
   corner, in both ranges, with Lb at plus or minus 20 %.
 - Neither stage is stable alone at fast_cold (the Lb sweeps above and in
   `doc/lb_sweep.md`). The macro as a whole is.
-- Model error: with the npn13G2 junction capacitances 2 % up, S21 at
-  slow_hot reads 12.92 dB and the noise figure 9.02 dB, past the 13 dB and
-  9 dB of the specification (copies of the sign-off run's decks,
-  `doc/crossings.md`).
+- Model error: on the circuit before the RF path was drawn, with the npn13G2
+  junction capacitances 2 % up, S21 at slow_hot read 12.92 dB and the noise
+  figure 9.02 dB, past the 13 dB and 9 dB of the specification (copies of
+  the sign-off run's decks of commit 3e92987, `doc/crossings.md`); not rerun
+  on this circuit.
 - With the kit's excess phase on (`sw_nqs=1`, off by default), mu and
-  mu-prime from 1 to 300 GHz hold 1.004 at every corner, and the in-band mu
-  reads 1.072 at fast_cold (`doc/crossings.md`).
-- S21 changes by 0.67 dB at slow_hot from 1.9 to 2.1 V (supply bench).
-- The spread of S21 from 130 to 150 GHz is 8.2 dB at fast_cold in the
-  high-gain range. The gain peak is narrow, so the gain at the band's edges
-  falls well below its value at 140 GHz.
-- Only the core is drawn. The matching networks, stubs, pads, DACs and
-  decoupling are schematic.
+  mu-prime from 1 to 300 GHz held 1.004 at every corner, and the in-band mu
+  read 1.072 at fast_cold, on the circuit before the RF path was drawn
+  (`doc/crossings.md`); not rerun on this circuit.
+- S21 changes by 0.68 dB at slow_hot from 1.9 to 2.1 V (supply bench).
+- The spread of S21 from 130 to 150 GHz is 5.9 to 7.6 dB over the corners
+  in the high-gain range (7.6 dB at slow_hot). The gain
+  peak is narrow, so the gain at the band's edges falls well below its value
+  at 140 GHz.
+- One of the lock's 40 mismatch samples reads S21 of 12.73 dB at slow_hot,
+  under the 13 dB that the nominal meets (the mismatch section above).
+- The core's DC paths exceed the kit's current limits in places
+  (`doc/notes/core_dc_paths.md`); this is open.
+- Drawn: the core and the RF path (pads, DC blocks, input stub, out feed,
+  Lload2, output line and stub, stage 2's load top, the dividers and mirror
+  decouplings, the de-Q resistor). Not drawn yet: Lload1 and stage 1's load
+  top, the placement of stage 2's bus damping, the bias DACs, and the
+  macro's top cell with its pins.

@@ -1,5 +1,15 @@
 # Base inductance sweep
 
+This page's tables and text are of the circuit before the RF path was drawn
+(stage 1's Lb lines at 24 um, Lload1 83 um, Lload2 155 um, no out feed); they
+were not rewritten for the present circuit. The benches now hold the drawn
+circuit (stage 1's Lb lines at 12 um and Lload1 at 90 um; stage 2 with its out
+feed, Lload2 in three stretches and the de-Q resistor). The two plots were
+redrawn from the lb_sweep and lb_sweep_input runs of the sign-off run of
+commit ab5eefd on a fresh clone (2026-12-24), and the stage-alone rows of the
+present circuit stand in `signoff/pending` with that run's figures.
+
+
 ## The bench
 
 The base inductance Lb sets how much gain the base resonator of a cascode stage

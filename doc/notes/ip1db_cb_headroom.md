@@ -34,3 +34,9 @@ The sign-off run of the working tree with the RF path drawn (2026-12-24)
 reads -24.32 dBm at tt for the same stretch row, 1.3 dB under the -22.98 dBm
 above, with S21 at tt 22.98 dB against 22.86 dB. The cause was not traced in
 this change: the p1db bench was not run on the intermediate circuits.
+
+`signoff sim signoff/invar_dband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+--samples 0 --at hg=1` on a fresh clone of commit ab5eefd reads -24.30, -20.01,
+-17.38, -30.57 and -28.81 dBm at the five corners; at fast_cold stage 2's CB
+units pass vce_max at -30.6 dBm, so the datasheet's input rating went from
+-34 to -35 dBm.

@@ -94,7 +94,8 @@ line 78 um, stub 72 um). With the drawn lengths of that layout:
 | Step | S21, slow_hot | NF, slow_hot | S11, fast_cold | sigma, fast_cold | in-band mu, fast_cold |
 |---|---|---|---|---|---|
 | Drawn RF path, scratch run of the working tree | 13.64 dB | 8.897 dB | -10.82 dB | 0.296 dB lock seeds | 1.083 |
+| Drawn RF path, sign-off run of commit ab5eefd on a fresh clone | 13.64 dB | 8.895 dB | -10.85 dB | 0.290 dB lock seeds | 1.085 |
 
-The noise figure at the ss_bcs crossing reads 8.982 dB there. The sign-off
-run's figures are in the README and the datasheet, and the 200-sample
+The noise figure at the ss_bcs crossing reads 8.982 dB in the scratch run and 8.981 dB in the sign-off run. The
+sign-off run's other figures are in the README and the datasheet, and the 200-sample
 figures of `make mismatch` in the datasheet.
