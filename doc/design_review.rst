@@ -592,7 +592,7 @@ scratch copies of the sp deck at slow_hot and fast_cold. Its findings:
    * - F4
      - The core's DC paths exceed the kit's current limits: each stage's
        out through one TopVia1, the reference's current on a 0.4 um Metal2
-       lead and one Via1, single cuts at the ibias landing, and each
+       strip and one Via1, single cuts at the ibias landing, and each
        unit's CE-to-CB path.
      - fault
      - Open: a repair of the first three, drawn and run in a scratch copy,

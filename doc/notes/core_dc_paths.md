@@ -22,7 +22,7 @@ Metal2 to Metal5 2 mA/um (0.6 mA at 0.2 to 0.3 um), Metal1 1 mA/um
   (4.3 and 6 times over) and one TopVia2 (0.84 of its limit in stage 2).
   Each 2.2 um Metal5 bus half carries 4.2 mA next to the stub, 1.9 mA/um.
 - iref_c: the DAC's current (1.5 and 2.1 mA) runs from the ibias pin to the
-  reference's collector on a 0.4 um Metal2 lead (0.8 mA allowed) and
+  reference's collector on a 0.4 um Metal2 strip (0.8 mA allowed) and
   enters the collector bar through one Via1 (0.4 mA allowed).
 - ibias: the top cell's ibias wire lands through one Via4 and one Via3
   (layout/rf_path.tcl), and the core's pad joins its Metal2 through one
@@ -41,7 +41,7 @@ core, this repair was drawn in a scratch copy:
   1.4 mA/um. Three rows keep the deck's plain via space.
 - iref_c (core.tcl): a Metal1 and Metal2 plate over the whole reference
   collector bar, 1.3 um high, holds five by three Via1 (0.14 mA each at
-  2.1 mA); the lead to iref_c and on down to the ibias pin is 1.4 um wide,
+  2.1 mA); the strip to iref_c and on down to the ibias pin is 1.4 um wide,
   1.5 mA/um. The pins stay where they were.
 - ibias (core.tcl, rf_path.tcl): the landing under the pin is a 1.4 um wide
   Metal2 and Metal3 pad with three by three Via2, and the ibias wire's stack
