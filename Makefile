@@ -56,12 +56,13 @@ sp noise power p1db:
 # so only a higher code stops here; the plot then refuses a missing case.
 LB_SWEEP_RUN = signoff sim $(CONFIG) $(1) --corner fast_cold,slow_hot --at hg=0,1 -j 2 --out build/$(1); \
 	status=$$?; [ $$status -le 1 ] || { echo "lb-sweep: signoff sim $(1) exited with $$status"; exit 1; }
-LB_SWEEP_LABEL = $$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)
+# the commit (or "uncommitted") and the date, for the labels of plots and reports
+TREE_LABEL = $$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)
 lb-sweep:
 	$(call LB_SWEEP_RUN,lb_sweep)
-	tclsh tools/plot_lb_sweep.tcl --run "$(LB_SWEEP_LABEL)" --stage "stage 2" build/lb_sweep/spec/lb_sweep doc/lb_sweep.png
+	tclsh tools/plot_lb_sweep.tcl --run "$(TREE_LABEL)" --stage "stage 2" build/lb_sweep/spec/lb_sweep doc/lb_sweep.png
 	$(call LB_SWEEP_RUN,lb_sweep_input)
-	tclsh tools/plot_lb_sweep.tcl --run "$(LB_SWEEP_LABEL)" --stage "stage 1" build/lb_sweep_input/spec/lb_sweep_input doc/lb_sweep_input.png
+	tclsh tools/plot_lb_sweep.tcl --run "$(TREE_LABEL)" --stage "stage 1" build/lb_sweep_input/spec/lb_sweep_input doc/lb_sweep_input.png
 
 # the whole sign-off run
 signoff:
@@ -86,7 +87,7 @@ mismatch:
 	$(MISMATCH_RUN) -j $(MISMATCH_JOBS) --out build/mismatch/run; status=$$?; \
 		[ $$status -le 1 ] || { echo "mismatch: signoff sim exited with $$status"; exit 1; }
 	tclsh tools/sigma_interval.tcl --row s21_sigma --samples $(MISMATCH_SAMPLES) --corners $(MISMATCH_CORNERS) \
-		--label "$$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d), drawn leaves extracted: $(MISMATCH_RUN)" \
+		--label "$(TREE_LABEL), drawn leaves extracted: $(MISMATCH_RUN)" \
 		build/mismatch/run/spec/values.csv build/mismatch/s21_sigma.txt
 
 # drawn leaves into build/layout: Magic draws the core (core.tcl), the RF
@@ -101,7 +102,6 @@ PATH_PLACED := load_top rf_path
 LAYOUT_SCRIPTS := core ports supply bias rf_path
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
-LAYOUT_LABEL = $$(git describe --always --dirty 2>/dev/null || echo uncommitted), $$(date +%Y-%m-%d)
 .PHONY: layout
 layout:
 	mkdir -p build/layout
@@ -119,8 +119,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pad_cap.tcl </dev/null >build/layout/pad_cap.log 2>&1 \
 		|| { tail -20 build/layout/pad_cap.log; echo "layout: layout/pad_cap.tcl failed"; exit 1; }
 	grep '^pad_cap:' build/layout/pad_cap.log
-	$(KLAYOUT_PY) layout/render.py build/layout/rf_path_layout.png "$(LAYOUT_LABEL)" build/layout/rf_path.gds
-	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png "$(LAYOUT_LABEL)" \
+	$(KLAYOUT_PY) layout/render.py build/layout/rf_path_layout.png "$(TREE_LABEL)" build/layout/rf_path.gds
+	$(KLAYOUT_PY) layout/render.py build/layout/core_layout.png "$(TREE_LABEL)" \
 		build/layout/core.gds $(LEAVES:%=build/layout/%.gds)
 
 # datasheet curves of one sign-off run into doc/datasheet (needs gnuplot), with

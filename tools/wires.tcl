@@ -23,11 +23,11 @@ set stage_wires {
     feed_e12 xfeed12 len feed_e34 xfeed34 len in_feed xinfeed len
 }
 # The RF path's lines and feeds stand in the matching networks and in the
-# section that holds each load stub, and so do the de-Q resistor's feeds;
-# the load top's feeds in cascode_core, as both stages share them. Each
-# stage's ibias wire to its mirror node decoupling and its divider's cbt
-# strap stand in cascode_core too, as the stage instance's mdec_len and
-# div_len, as its Lb lines do.
+# section that holds each load stub, and so do the de-Q resistor's feed and
+# Lload2's three stretches; the load top's feeds stand in cascode_core, as
+# both stages share them. Each stage's ibias wire to its mirror node
+# decoupling and its divider's cbt strap stand in cascode_core too, as the
+# stage instance's mdec_len and div_len, as its Lb lines do.
 set section_wires {
     stage1 input {lb_left xcore1 lb_len lb_right xcore1 lb_len damp_left xdwl len damp_right xdwr len}
     stage2 output {lb_left xcore2 lb_len lb_right xcore2 lb_len}
