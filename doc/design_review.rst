@@ -644,3 +644,22 @@ scratch copies of the sp deck at slow_hot and fast_cold. Its findings:
        read again (finding 38 above). The pad's 0.17 fF in place, the
        resonance row and the star model are left as the review found them.
      - ``make layout``; rows s21_sigma and s21_sigma_margin.
+
+Corrections to the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The datasheet took the nominal for the samples' mean at slow_hot,
+       giving about 1 % of parts under 13 dB.
+     - minor
+     - Fixed: it gives the samples' mean and 3 of 200 under 13 dB.
+     - Read, no test.

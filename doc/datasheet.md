@@ -193,8 +193,9 @@ and counts are read from the same run's per-sample values. The design's
 margin on sigma is the 200-sample figure: 0.239 dB at fast_cold, against
 0.289 dB before the RF path was drawn (commit 3e92987), where the 40 samples
 read 0.396 dB. Nearly all of the spread comes from the npn13G2's area
-mismatch (`doc/notes/rf_path_drawn.md`). At slow_hot the nominal 13.64 dB
-sits about 2.5 sigma over 13 dB, so about 1 % of parts fall under it there.
+mismatch (`doc/notes/rf_path_drawn.md`). At slow_hot the samples' mean
+sits 0.13 dB under the nominal 13.64 dB, and 3 of the 200 samples (1.5 %)
+read under 13 dB.
 
 ## Curves
 
