@@ -21,9 +21,12 @@ test: venv
 	tclsh tests/all.tcl
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-# model's figures table from the model bench's runs of one sign-off run
+# model's figures table from the model bench's runs of the sign-off
+# configuration (RUN) and of the model corners configuration (CORNERS_RUN)
+CORNERS_RUN ?= build/signoff/invar_dband_model_corners
 model-figures:
-	tclsh tools/model_figures.tcl --run "$(LABEL)" $(RUN)/spec/model model/invar_dband_figures.svh
+	tclsh tools/model_figures.tcl --run "$(LABEL)" $(RUN)/spec/model $(CORNERS_RUN)/spec/model \
+		model/invar_dband_figures.svh
 
 # real-number model: testbench, model top, table checks and lint (make test runs it too)
 .PHONY: model-test

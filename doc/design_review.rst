@@ -645,8 +645,8 @@ scratch copies of the sp deck at slow_hot and fast_cold. Its findings:
        resonance row and the star model are left as the review found them.
      - ``make layout``; rows s21_sigma and s21_sigma_margin.
 
-Corrections to the documents
-----------------------------
+Faults found after landing
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -663,3 +663,9 @@ Corrections to the documents
      - minor
      - Fixed: it gives the samples' mean and 3 of 200 under 13 dB.
      - Read, no test.
+   * - M1
+     - The model's table held the five sign-off corners alone; at the eight
+       supply and temperature ends the model stopped at time 0.
+     - minor
+     - Fixed: the table holds those corners too (``doc/notes/model_corners.md``).
+     - Row model_table_s21 in the model corners configuration.

@@ -199,30 +199,38 @@ proc runs {folder entries} {
     return $top
 }
 
-proc every_corner {} {
+# The sign-off corners, and the supply and temperature ends, out of order
+set signoff_corners {fast_hot tt slow_hot fast_cold slow_cold}
+set end_corners {ff_hot_low tt_cold_low ss_hot_high tt_hot_high ff_cold_low tt_cold_high ss_cold_high tt_hot_low}
+
+proc corner_entries {corners} {
     set entries {}
-    foreach corner {fast_hot tt slow_hot fast_cold slow_cold} {
+    foreach corner $corners {
         lappend entries [list $corner 0 23] [list $corner 1 23]
     }
     return $entries
 }
 
-# Run the table tool on one folder of made-up runs
-proc table {folder} {
+proc every_corner {} {
+    corner_entries [concat $::signoff_corners $::end_corners]
+}
+
+# Run the table tool on folders of made-up runs
+proc table {args} {
     variable table_tool
     variable scratch
     set out [file join $scratch table.svh]
     file delete $out
-    set status [catch {exec tclsh $table_tool --run "test run" $folder $out} output options]
+    set status [catch {exec tclsh $table_tool --run "test run" {*}$args $out} output options]
     if {$status} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     list $status [lindex [split $output \n] end]
 }
 
-test model-figures-1 {ten runs make a table of ten lines, in the specification's order} -body {
-    set result [table [runs whole [every_corner]]]
-    set channel [open [file join $scratch table.svh] r]
+# The table's lines, as corner/range
+proc table_corners {} {
+    set channel [open [file join $::scratch table.svh] r]
     set corners {}
     foreach line [split [read $channel] \n] {
         if {[regexp {^`INVAR_DBAND_FIGURES\("([a-z_]+)", ([01]),} $line -> corner range]} {
@@ -230,8 +238,29 @@ test model-figures-1 {ten runs make a table of ten lines, in the specification's
         }
     }
     close $channel
-    list $result $corners
-} -result {{0 {model_figures.tcl: 10 lines written to *}} {tt/1 tt/0 slow_cold/1 slow_cold/0 slow_hot/1 slow_hot/0 fast_cold/1 fast_cold/0 fast_hot/1 fast_hot/0}} -match glob
+    return $corners
+}
+
+set table_order {tt/1 tt/0 slow_cold/1 slow_cold/0 slow_hot/1 slow_hot/0 fast_cold/1 fast_cold/0 fast_hot/1 fast_hot/0 tt_cold_low/1 tt_cold_low/0 tt_hot_low/1 tt_hot_low/0 tt_cold_high/1 tt_cold_high/0 tt_hot_high/1 tt_hot_high/0 ss_cold_high/1 ss_cold_high/0 ss_hot_high/1 ss_hot_high/0 ff_cold_low/1 ff_cold_low/0 ff_hot_low/1 ff_hot_low/0}
+
+test model-figures-1 {26 runs in one folder make a table of 26 lines, sign-off corners first} -body {
+    set result [table [runs whole [every_corner]]]
+    list $result [expr {[table_corners] eq $table_order}]
+} -result {{0 {model_figures.tcl: 26 lines written to *}} 1} -match glob
+
+test model-figures-1a {the two configurations' runs in two folders make the same table} -body {
+    set result [table [runs signoff_part [corner_entries $signoff_corners]] \
+        [runs ends_part [corner_entries $end_corners]]]
+    list $result [expr {[table_corners] eq $table_order}]
+} -result {{0 {model_figures.tcl: 26 lines written to *}} 1} -match glob
+
+test model-figures-1b {the sign-off corners alone leave the table short and name the first corner missing} -body {
+    table [runs signoff_part [corner_entries $signoff_corners]]
+} -match glob -result {1 {*no figures for corner tt_cold_low in range 1}}
+
+test model-figures-1c {a corner in two folders fails} -body {
+    table [runs whole [every_corner]] [runs signoff_part [corner_entries {tt}]]
+} -match glob -result {1 {*corner tt in range * is there twice}}
 
 test model-figures-2 {a corner missing in one range fails and names it} -body {
     table [runs no_fast_hot_low [lrange [every_corner] 1 end]]
@@ -245,9 +274,9 @@ test model-figures-3 {a line with a figure too few fails} -body {
 
 test model-figures-4 {a corner outside the specification fails} -body {
     table [runs stray_corner [linsert [every_corner] 0 {nocorner 1 23}]]
-} -match glob -result {1 {*corner nocorner is not one of the specification's*}}
+} -match glob -result {1 {*corner nocorner is not one of the table's*}}
 
-foreach folder {checks whole no_fast_hot_low short_line stray_corner} {
+foreach folder {checks whole signoff_part ends_part no_fast_hot_low short_line stray_corner} {
     file delete -force [file join $scratch $folder]
 }
 cleanupTests

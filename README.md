@@ -39,11 +39,13 @@ open; its LVS fault caught) and the crossing configuration SIGNOFF PASS on
 the same clone; the crossing configuration's noise figure at ss transistors
 with bcs passives reads 8.981 dB, 0.019 dB inside its limit. The two rows of
 the model on its committed figures table were judged in that run against the
-table of the circuit before the RF path was drawn (commit 3e92987); the table
-was then regenerated from this run (`make model-figures`), and `signoff sim
-signoff/invar_dband.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
---at hg=0,1 --samples 0` on it reads 0.185 dB of S21 and 0.0041 dB of noise
-figure at worst, the same as the model's rows against the transistors.
+table of the circuit before the RF path was drawn (commit 3e92987). The table
+now holds the thirteen corners of the real-number model section below, and
+`signoff sim signoff/invar_dband.toml model --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot --at hg=0,1 --samples 0` on it reads
+0.185 dB of S21 and 0.0041 dB of noise figure at worst, the same as the
+model's rows against the transistors (run of 2026-12-24 on the circuit of
+commit ab5eefd, unchanged since).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -247,7 +249,7 @@ Run the tests:
 | `make lb-sweep` | the Lb sweep of each stage alone at fast_cold and slow_hot in both ranges, plotted to `doc/lb_sweep.png` (stage 2) and `doc/lb_sweep_input.png` (stage 1; needs gnuplot-nox) |
 | `make signoff` | `signoff run signoff/invar_dband.toml`, every row at every corner |
 | `make model-test` | the real-number model's testbench, planted slips in copies of the model, and its lint |
-| `make model-figures` | the model's figures table, `model/invar_dband_figures.svh`, from the model bench's runs in `RUN` (default `build/signoff/invar_dband`) |
+| `make model-figures` | the model's figures table, `model/invar_dband_figures.svh`, from the model bench's runs in `RUN` (default `build/signoff/invar_dband`) and `CORNERS_RUN` (default `build/signoff/invar_dband_model_corners`) |
 | `make datasheet` | the datasheet's curves in `doc/datasheet/` from the sign-off run in `RUN`, labelled `LABEL` |
 | `make s2p` | a Touchstone file for each corner and range in `build/s2p/` |
 | `make mismatch` | the sigma of S21 at 140 GHz at each corner over 200 samples of another draw (seed 7), with its 95 % interval, in `build/mismatch/s21_sigma.txt`; `MISMATCH_SAMPLES=10` makes a short run, `MISMATCH_CORNERS` picks corners, `MISMATCH_JOBS` sets the cores |
@@ -262,9 +264,11 @@ count than the one asked, misses a corner, or has a line it cannot read.
 
 CI (`.ci/run`) runs `make test`, `make layout`, and then `signoff run` on each
 configuration in `signoff/`, printing each one's `spec/table.md`: the macro's
-(`invar_dband.toml`), the drawn core's (`invar_dband_core.toml`) and the
-crossing corners' (`invar_dband_crossings.toml`). The macro's and the crossing
-corners' configurations include the same cells and benches from
+(`invar_dband.toml`), the drawn core's (`invar_dband_core.toml`), the
+crossing corners' (`invar_dband_crossings.toml`) and the model corners'
+(`invar_dband_model_corners.toml`: the real-number model against the
+transistors at the supply and temperature ends). All but the core's
+configuration include the same cells and benches from
 `signoff/common/invar_dband_blocks.toml`, which is no configuration itself.
 
 ## Benches
@@ -327,8 +331,27 @@ with the RANGE pin and the corner as a parameter. It cascades the two
 sections' S-parameters and adds section 2's noise by Friis, at the source
 that section 1 presents and with section 1's available gain. Its figures come
 from `model/invar_dband_figures.svh`, which `make model-figures` writes from
-the model bench's runs of one sign-off run. `doc/datasheet.md` describes its
-ports, and `tests/invar_dband_tb.sv` is its self-checking testbench.
+the model bench's runs in two runs: the sign-off configuration's (`RUN`) and
+the model corners configuration's (`CORNERS_RUN`). The table holds thirteen
+corners, each in both ranges: the five sign-off corners, and the eight ends
+of supply and temperature that those leave out, each with its own process,
+supply and temperature:
+
+| Corner | Transistors, resistors, capacitors | Supply (V) | Temperature (C) |
+|---|---|---|---|
+| tt_cold_low, tt_hot_low | typical | 1.9 | -20, 85 |
+| tt_cold_high, tt_hot_high | typical | 2.1 | -20, 85 |
+| ss_cold_high, ss_hot_high | ss, HBT, resistors and capacitors wcs | 2.1 | -20, 85 |
+| ff_cold_low, ff_hot_low | ff, HBT, resistors and capacitors bcs | 1.9 | -20, 85 |
+
+At those eight the model on the committed table reads S21 at 140 GHz within
+0.175 dB of the transistors (ff_cold_low, low power), and the transistors
+read 14.32 to 30.60 dB in the high-gain range and 11.54 to 27.91 dB in the
+low-power range over them (`signoff sim
+signoff/invar_dband_model_corners.toml model` at the eight corners, both
+ranges, 2026-12-24, on the circuit of commit ab5eefd, unchanged since, the
+drawn leaves extracted). `doc/datasheet.md` describes its ports, and
+`tests/invar_dband_tb.sv` is its self-checking testbench.
 
 ## Planted faults
 
