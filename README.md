@@ -269,7 +269,10 @@ crossing corners' (`invar_dband_crossings.toml`) and the model corners'
 (`invar_dband_model_corners.toml`: the real-number model against the
 transistors at the supply and temperature ends). All but the core's
 configuration include the same cells and benches from
-`signoff/common/invar_dband_blocks.toml`, which is no configuration itself.
+`signoff/common/invar_dband_blocks.toml`, and the crossing and model corners
+configurations share the corners ss_cold_high and ff_hot_low from
+`signoff/common/invar_dband_end_corners.toml`; neither file is a
+configuration itself.
 
 ## Benches
 
@@ -334,18 +337,11 @@ from `model/invar_dband_figures.svh`, which `make model-figures` writes from
 the model bench's runs in two runs: the sign-off configuration's (`RUN`) and
 the model corners configuration's (`CORNERS_RUN`). The table holds thirteen
 corners, each in both ranges: the five sign-off corners, and the eight ends
-of supply and temperature that those leave out, each with its own process,
-supply and temperature:
-
-| Corner | Transistors, resistors, capacitors | Supply (V) | Temperature (C) |
-|---|---|---|---|
-| tt_cold_low, tt_hot_low | typical | 1.9 | -20, 85 |
-| tt_cold_high, tt_hot_high | typical | 2.1 | -20, 85 |
-| ss_cold_high, ss_hot_high | ss, HBT, resistors and capacitors wcs | 2.1 | -20, 85 |
-| ff_cold_low, ff_hot_low | ff, HBT, resistors and capacitors bcs | 1.9 | -20, 85 |
-
-At those eight the model on the committed table reads S21 at 140 GHz within
-0.175 dB of the transistors (ff_cold_low, low power), and the transistors
+of supply and temperature that those leave out (tt_cold_low, tt_hot_low,
+tt_cold_high, tt_hot_high, ss_cold_high, ss_hot_high, ff_cold_low and
+ff_hot_low; `doc/datasheet.md` gives each one's process, supply and
+temperature). At those eight the model on the committed table reads S21 at
+140 GHz within 0.175 dB of the transistors (ff_cold_low, low power), and the transistors
 read 14.32 to 30.60 dB in the high-gain range and 11.54 to 27.91 dB in the
 low-power range over them (`signoff sim
 signoff/invar_dband_model_corners.toml model` at the eight corners, both
